@@ -8,9 +8,9 @@ NETLISTS   := $(patsubst cells/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 GENERATED  := bias_rx tia_ota trim_dac
 CONFIG     := signoff/tia.toml
 
-.PHONY: all netlists schematics sim test signoff crossings plots clean
+.PHONY: all netlists schematics layout sim test signoff crossings plots clean
 
-all: netlists schematics
+all: netlists schematics layout
 
 # ============================================================================
 # Netlists
@@ -37,6 +37,30 @@ schematics: $(TYPED_OUT)
 # One run of the script writes all three
 $(TYPED_OUT) &: cells/leaves.tcl
 	tclsh cells/leaves.tcl build/schematics
+
+# ============================================================================
+# Layout, drawn by Magic in batch
+# ============================================================================
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LEAVES  := bias_rx tia_ota fb_net
+MAGIC    = magic -dnull -noconsole -rcfile $(MAGICRC)
+
+layout: build/gds/tia_core.gds
+
+# A leaf on its own, while drawing it
+build/gds/%.gds: layout/%.tcl layout/common.tcl
+	@mkdir -p build/gds build/layout
+	@rm -f $@
+	echo 'source layout/$*.tcl; quit -noprompt' | $(MAGIC) > build/layout/$*.log 2>&1
+	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
+
+# The core draws its three leaves again in one session
+build/gds/tia_core.gds: layout/tia_core.tcl layout/common.tcl $(LEAVES:%=layout/%.tcl)
+	@mkdir -p build/gds build/layout
+	@rm -f $@
+	echo 'source layout/tia_core.tcl; quit -noprompt' | $(MAGIC) > build/layout/tia_core.log 2>&1
+	@test -s $@ || { tail -20 build/layout/tia_core.log; exit 1; }
 
 # ============================================================================
 # Runs

@@ -1,0 +1,86 @@
+# ----------------------------------------------------------------------------
+# common.tcl : shared drawing procedures of the core layout
+# ----------------------------------------------------------------------------
+# Coordinates are in um, lower-left origin of the cell being drawn. Devices
+# come from the kit's generators, the rest is boxes of paint.
+
+set layout_root [file dirname [file normalize [info script]]]
+set project_root [file dirname $layout_root]
+set build_mag [file join $project_root build layout]
+set build_gds [file join $project_root build gds]
+file mkdir $build_mag $build_gds
+
+snap internal
+drc off
+
+# ============================================================================
+# Cells
+# ============================================================================
+
+proc cell_begin {name} {
+    global current_cell
+    set current_cell $name
+    load $name -silent
+    select top cell
+    erase *
+    select clear
+}
+
+# Writes the .mag into build/layout and the GDS into build/gds
+proc cell_end {name} {
+    global build_mag build_gds
+    load $name -silent
+    select top cell
+    drc on
+    drc catchup
+    drc off
+    save [file join $build_mag $name]
+    gds write [file join $build_gds $name.gds]
+}
+
+# ============================================================================
+# Paint, contacts and ports
+# ============================================================================
+
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# A labelled port on metal; index gives the port order. The box is kept in
+# port_box(CELL,NAME) for the level above.
+proc pin {name layer x1 y1 x2 y2 index} {
+    global current_cell port_box port_layer
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make $index
+    set port_box($current_cell,$name) [list $x1 $y1 $x2 $y2]
+    set port_layer($current_cell,$name) $layer
+}
+
+# Cell outline for the level above, in um
+proc cell_size {name width height} {
+    global size_of
+    set size_of($name) [list $width $height]
+}
+
+# ============================================================================
+# Devices from the kit's generators
+# ============================================================================
+
+# Places device MODEL (without the sky130_fd_pr__ prefix) with its lower-left
+# corner at x y, and returns the instance's bounding box in um
+proc device {model name x y parameters} {
+    box ${x}um ${y}um ${x}um ${y}um
+    set before [cellname list children]
+    magic::gencell sky130::sky130_fd_pr__$model $name {*}$parameters
+    select cell $name
+    set values [box values]
+    set scale [expr {[cif scale out] * 1.0}]
+    set bbox {}
+    foreach value $values {
+        lappend bbox [expr {$value * $scale}]
+    }
+    select clear
+    return $bbox
+}
