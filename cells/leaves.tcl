@@ -205,7 +205,7 @@ sheet_begin trim_dac "5-bit steered PMOS trim current DAC"
 ports {iopin VDD iopin VSS iopin IREF ipin TRIM4 ipin TRIM3 ipin TRIM2
        ipin TRIM1 ipin TRIM0 opin OUT_A opin OUT_B}
 
-mos M1 pfet_01v8_lvt 0 -100 35 8 35 IREF IREF VDD VDD \
+mos M1 pfet_01v8_lvt 0 -100 70 16 35 IREF IREF VDD VDD \
     "35 unit fingers: unit IREF/35, step 0.6 mV at the input"
 
 set device 1
@@ -216,9 +216,9 @@ for {set bit 0} {$bit < 5} {incr bit} {
     for {set unit 0} {$unit < $units} {incr unit} {
         set x [expr {$x0 + 300 + 240 * ($unit % 4)}]
         set y [expr {-100 + 200 * ($unit / 4)}]
-        set reason [expr {$unit == 0 ? "lvt W=1 L=8 unit, same L all bits" : "copy of the unit"}]
+        set reason [expr {$unit == 0 ? "lvt W=2 L=16 unit: 32 um2 for monotonic steps over mismatch" : "copy of the unit"}]
         incr device
-        mos M$device pfet_01v8_lvt $x $y 1 8 1 TAP$bit IREF VDD VDD $reason
+        mos M$device pfet_01v8_lvt $x $y 2 16 1 TAP$bit IREF VDD VDD $reason
     }
     set y [expr {-100 + 200 * $rows + 100}]
     set first [expr {$bit == 0}]

@@ -1,0 +1,52 @@
+nildrop-tia core testbench
+* ----------------------------------------------------------------------------
+* core.sp : range ratio of the drawn core alone
+* ----------------------------------------------------------------------------
+
+.include cells/tia_core.spice
+.include benches/fixture.spice
+
+* ============================================================================
+* Core with the channel's sources and loads, no trim DAC
+* ============================================================================
+* The DAC's two outputs are replaced by equal 0.9 uA sources from VDD, its
+* share at code 16, and IB_DAC sinks from VDD.
+.subckt core_bench IN OUT VSSL VDDS GREF params: range=1
+xcore    VDDS VSSL ibias vref IN OUT fhi flo shi slo VDDS trim_a trim_b
++        tia_core
+xsrc     ibias vref fhi flo shi slo trim4 trim3 trim2 trim1 trim0 VSSL VDDS GREF
++        tia_sources range={range} code=16 shift=0
+ita      VDDS     trim_a   0.9u
+itb      VDDS     trim_b   0.9u
+cdet     IN       VSSL     5p
+cadc     OUT      VSSL     2p
+.ends core_bench
+
+vdd      vdds     0        {vdd}
+xhigh    in_h     out_h    vssl_h   vdds  0  core_bench range=1
+xlow     in_l     out_l    vssl_l   vdds  0  core_bench range=0
+iph_h    in_h     vssl_h   dc 0
+iph_l    in_l     vssl_l   dc 0
+
+.control
+set num_threads=1
+
+* 10% and 50% of the nominal full scale set the slope
+alter iph_h dc = 0.1/200e3
+alter iph_l dc = 0.1/20e3
+op
+set out1_h = $&v(out_h)
+set out1_l = $&v(out_l)
+alter iph_h dc = 0.5/200e3
+alter iph_l dc = 0.5/20e3
+op
+let z_h = (v(out_h) - $out1_h)/(0.4/200e3)
+let z_l = (v(out_l) - $out1_l)/(0.4/20e3)
+let zk_h = z_h/1e3
+let zk_l = z_l/1e3
+let ratio = z_h/z_l
+echo "z_high_kohm = $&zk_h"
+echo "z_low_kohm = $&zk_l"
+echo "ratio = $&ratio"
+.endc
+.end
