@@ -2,6 +2,8 @@ nildrop-tia bias testbench
 * ----------------------------------------------------------------------------
 * bias.sp : bias currents under a 10 mV local ground shift
 * ----------------------------------------------------------------------------
+* Deck body of the bias command (benches/bias.tcl), which writes the probed
+* copy tia_ota_probed with an ammeter in the tail and second-stage drains.
 
 * ============================================================================
 * Supplies, all from the reference ground
@@ -37,7 +39,7 @@ vlink_dac  ib_dac  ib_dac_rx  0
 vvref    vref     0        0.3
 rvref    vref     inp      1k
 xrfb     out inn vss sky130_fd_pr__res_high_po_1p41 L=82 mult=1 m=1
-xota     vdd_ota vss inp inn out ib_ota trim_a trim_b tia_ota
+xota     vdd_ota vss inp inn out ib_ota trim_a trim_b tia_ota_probed
 
 * ============================================================================
 * Trim DAC at code 16, bits referred to local VSS
@@ -68,12 +70,6 @@ egate_drain   vdd_copy vss vdd 0 0.5
 .control
 set num_threads=1
 
-* OTA bias devices read from the operating point
-set tail_device = m.xota.xmt.msky130_fd_pr__pfet_01v8_lvt
-set stage2_device = m.xota.xm6.msky130_fd_pr__pfet_01v8_lvt
-echo "tail device: $tail_device"
-echo "stage2 device: $stage2_device"
-
 op
 setplot new
 set results = $curplot
@@ -97,20 +93,8 @@ while index < 3
   alter vshift dc = $&level
   op
 
-  * A missing device gives no error in ngspice, so the sentinel catches it.
-  let point_tail = -1
-  let point_stage2 = -1
-  let point_tail = abs(@{$tail_device}[id])
-  let point_stage2 = abs(@{$stage2_device}[id])
-  if point_tail < 0
-    echo "Error: no operating point for $tail_device"
-    quit 1
-  end
-  if point_stage2 < 0
-    echo "Error: no operating point for $stage2_device"
-    quit 1
-  end
-
+  let point_tail = abs(i(v.xota.vprobe_tail))
+  let point_stage2 = abs(i(v.xota.vprobe_stage2))
   let point_ota = i(vlink_ota)
   let point_dac = i(vlink_dac)
   let point_gate = i(vgate_copy)

@@ -1,0 +1,202 @@
+# ----------------------------------------------------------------------------
+# netlist.tcl : reader for flat SPICE subcircuits of extracted cells
+# ----------------------------------------------------------------------------
+
+namespace eval netlist {}
+
+# ============================================================================
+# Values
+# ============================================================================
+
+# SPICE number with its scale suffix, such as 1.5f, 2e-15 or 0.3fF
+proc netlist::value {text} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 mil 25.4e-6 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
+    set text [string tolower $text]
+    if {![regexp {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)([a-z]*)$} $text -> number suffix]} {
+        error "not a number: $text"
+    }
+    foreach {name scale} $scales {
+        if {[string match $name* $suffix]} {
+            return [expr {$number * $scale}]
+        }
+    }
+    return [expr {double($number)}]
+}
+
+# ============================================================================
+# Files
+# ============================================================================
+
+# Text of a netlist file with its .include lines expanded in place, paths
+# taken from the including file's folder
+proc netlist::read_file {path {depth 0}} {
+    if {$depth > 8} {
+        error "includes nested too deep at $path"
+    }
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set folder [file dirname [file normalize $path]]
+    set result {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?\s*$} $line -> name]} {
+            lappend result [netlist::read_file [file join $folder $name] [expr {$depth + 1}]]
+        } else {
+            lappend result $line
+        }
+    }
+    return [join $result \n]
+}
+
+# ============================================================================
+# Subcircuits
+# ============================================================================
+
+# Logical lines: continuations joined, comments and blank lines dropped
+proc netlist::lines {text} {
+    set result {}
+    foreach raw [split $text \n] {
+        set line [string trim $raw]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[string index $line 0] eq "+"} {
+            if {[llength $result] == 0} {
+                error "continuation with nothing before it: $line"
+            }
+            lset result end "[lindex $result end] [string range $line 1 end]"
+            continue
+        }
+        lappend result $line
+    }
+    return $result
+}
+
+# Body of subcircuit NAME as a dict: ports, devices (name, kind, nodes,
+# model) and capacitors (node, node, farads). Nodes are lower case.
+proc netlist::subcircuit {text name} {
+    set name [string tolower $name]
+    set inside 0
+    set found 0
+    set ports {}
+    set devices {}
+    set capacitors {}
+    foreach line [netlist::lines $text] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        set first [lindex $words 0]
+        if {!$inside} {
+            if {$first eq ".subckt" && [lindex $words 1] eq $name} {
+                set inside 1
+                set found 1
+                foreach word [lrange $words 2 end] {
+                    if {[string first = $word] >= 0 || $word eq "params:"} {
+                        break
+                    }
+                    lappend ports $word
+                }
+            }
+            continue
+        }
+        if {$first eq ".ends"} {
+            set inside 0
+            break
+        }
+        if {[string index $first 0] eq "."} {
+            continue
+        }
+
+        # Positional words end where the first key=value begins
+        set positional {}
+        foreach word $words {
+            if {[string first = $word] >= 0} {
+                break
+            }
+            lappend positional $word
+        }
+        switch -- [string index $first 0] {
+            c {
+                if {[llength $positional] < 4} {
+                    error "capacitor without two nodes and a value: $line"
+                }
+                lassign $positional element a b farads
+                lappend capacitors [list $a $b [netlist::value $farads]]
+            }
+            x {
+                if {[llength $positional] < 3} {
+                    error "instance without nodes and a model: $line"
+                }
+                lappend devices [dict create name $first kind x \
+                    nodes [lrange $positional 1 end-1] model [lindex $positional end]]
+            }
+            m {
+                if {[llength $positional] < 6} {
+                    error "MOSFET without four nodes and a model: $line"
+                }
+                lappend devices [dict create name $first kind m \
+                    nodes [lrange $positional 1 4] model [lindex $positional 5]]
+            }
+            r - d - q - v - i - l - e - g - f - h {
+                if {[llength $positional] < 3} {
+                    error "element without two nodes: $line"
+                }
+                lappend devices [dict create name $first kind [string index $first 0] \
+                    nodes [lrange $positional 1 2] model [lindex $positional 3]]
+            }
+            default {
+                error "unknown element: $line"
+            }
+        }
+    }
+    if {!$found} {
+        error "no subcircuit $name"
+    }
+    if {$inside} {
+        error "subcircuit $name has no .ends"
+    }
+    return [dict create ports $ports devices $devices capacitors $capacitors]
+}
+
+# ============================================================================
+# Coupling of one net
+# ============================================================================
+
+# Total capacitance from NET to every net that is no terminal of a device on
+# NET, and the list of those nets with their share, largest first
+proc netlist::coupling {body net} {
+    set net [string tolower $net]
+    set own [list $net]
+    foreach device [dict get $body devices] {
+        set nodes [dict get $device nodes]
+        if {[lsearch -exact $nodes $net] >= 0} {
+            lappend own {*}$nodes
+        }
+    }
+    set shares [dict create]
+    foreach capacitor [dict get $body capacitors] {
+        lassign $capacitor a b farads
+        if {$a eq $net} {
+            set other $b
+        } elseif {$b eq $net} {
+            set other $a
+        } else {
+            continue
+        }
+        if {[lsearch -exact $own $other] >= 0} {
+            continue
+        }
+        if {![dict exists $shares $other]} {
+            dict set shares $other 0.0
+        }
+        dict set shares $other [expr {[dict get $shares $other] + $farads}]
+    }
+    set total 0.0
+    set pairs {}
+    dict for {other farads} $shares {
+        set total [expr {$total + $farads}]
+        lappend pairs [list $other $farads]
+    }
+    return [list $total [lsort -real -decreasing -index 1 $pairs]]
+}
