@@ -8,7 +8,7 @@ NETLISTS   := $(patsubst cells/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 GENERATED  := bias_rx tia_ota trim_dac
 CONFIG     := signoff/tia.toml
 
-.PHONY: all netlists schematics layout sim test signoff crossings plots clean
+.PHONY: all netlists schematics layout typical test signoff crossings plots clean
 
 all: netlists schematics layout
 
@@ -66,9 +66,14 @@ build/gds/tia_core.gds: layout/tia_core.tcl layout/common.tcl $(LEAVES:%=layout/
 # Runs
 # ============================================================================
 
-# Typical transient of the whole channel, both ranges
-sim: netlists
-	signoff sim $(CONFIG) step --corner tt --samples 0
+# Every channel bench at tt, one line of figures each
+TYPICAL := dc ac step loop noise supply bias startup trim
+
+typical: all
+	@for bench in $(TYPICAL); do \
+	    signoff sim $(CONFIG) $$bench --corner tt --samples 0 > build/typical_$$bench.log 2>&1; \
+	    grep "^$$bench tt:" build/typical_$$bench.log || { tail -5 build/typical_$$bench.log; exit 1; }; \
+	done
 
 test:
 	tclsh tests/run.tcl

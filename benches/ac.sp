@@ -3,7 +3,6 @@ nildrop-tia ac testbench
 * ac.sp : closed-loop -3 dB bandwidth of both ranges
 * ----------------------------------------------------------------------------
 
-.include cells/tia_core.spice
 .include cells/tia_channel.spice
 .include benches/fixture.spice
 

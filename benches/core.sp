@@ -3,7 +3,6 @@ nildrop-tia core testbench
 * core.sp : range ratio of the drawn core alone
 * ----------------------------------------------------------------------------
 
-.include cells/tia_core.spice
 .include benches/fixture.spice
 
 * ============================================================================
