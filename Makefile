@@ -79,6 +79,7 @@ test:
 	tclsh tests/run.tcl
 
 signoff: all
+	signoff run signoff/core.toml
 	signoff run $(CONFIG)
 
 # Block and channel benches at the corner crossings, outside CI

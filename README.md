@@ -100,20 +100,21 @@ Items not built yet are listed in `signoff/pending`, which CI prints.
 ## 2. Setting up and testing
 
 `signoff` is a required tool. It must be on the PATH, together with xschem,
-ngspice and the SKY130 kit under `$PDK_ROOT`. Only a run of
-`signoff run signoff/tia.toml` whose last line is `SIGNOFF PASS` signs the
-channel off. `SIGNOFF OPEN` means that every failure is on the pending list.
+ngspice, Magic, netgen, KLayout and the SKY130 kit under `$PDK_ROOT`. Only a
+run of `signoff run` whose last line is `SIGNOFF PASS` is signed off, for
+each of `signoff/core.toml` (the drawn core) and `signoff/tia.toml` (the
+channel). `SIGNOFF OPEN` means that every failure is on the pending list.
 
 ```
-make
+make typical
 make test
 ```
 
-`make` netlists the leaf schematics into `build/` and types out the
-generated schematics again for the rebuilt check. `make test` runs the tests
-of the trim search. `make sim` runs the typical step transient of the whole
-channel in both ranges, and `make signoff` runs the whole sign-off. CI runs
-`.ci/run`.
+`make typical` netlists the leaf schematics, draws the core in Magic, and
+runs every channel bench at tt, printing one line of figures per bench.
+`make test` runs the tests of the project's own measurement code (trim
+search, netlist reader, bias source finder). `make signoff` runs both
+sign-off configurations whole. CI runs `.ci/run`.
 
 ## 3. Pins
 
