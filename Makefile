@@ -86,9 +86,10 @@ signoff: all
 crossings: all
 	tclsh benches/crossings.tcl
 
-# Typical step and AC plots of the datasheet, committed
+# Typical step and AC plots and the core layout, committed
 plots: all
 	tclsh benches/plots.tcl
+	$(PYTHON_EXE) layout/plot.py build/gds/tia_core.gds doc/plots/tia_core_layout.png 900
 
 clean:
 	rm -rf build
