@@ -20,6 +20,7 @@ set below      8.0
 set above      4.0
 set wire       0.8
 set rail       2.0
+set strap      3.0
 
 set x 0.0
 foreach leaf {bias_rx tia_ota fb_net} {
@@ -104,7 +105,8 @@ foreach leaf {bias_rx tia_ota fb_net} {
 # Supplies
 # ============================================================================
 # VSS: the leaves' bottom rails are joined across the channels. VDD: each
-# leaf's top rail is strapped up to one bus above the tallest leaf.
+# leaf's top rail is strapped at both ends up to one bus above the tallest
+# leaf.
 
 set vdd_bottom [expr {$core_height + $above}]
 set vdd_top    [expr {$vdd_bottom + $rail}]
@@ -116,7 +118,9 @@ foreach leaf {bias_rx tia_ota fb_net} {
     lassign $size_of($leaf) width height
     set x1 $origin($leaf)
     set x2 [expr {$x1 + $width}]
-    rect metal1 $x1 [expr {$height - $rail}] $x2 $vdd_bottom
+    foreach x [list $x1 [expr {$x2 - $strap}]] {
+        rect metal1 $x [expr {$height - $rail}] [expr {$x + $strap}] $vdd_bottom
+    }
 }
 
 # ============================================================================
