@@ -18,13 +18,26 @@ C {devices/ipin.sym} -400 -580 0 0 {name=p8 lab=SHI}
 C {devices/ipin.sym} -400 -540 0 0 {name=p9 lab=SLO}
 
 T {------------------------------------------------------------
- Low range: one 20 kOhm unit and Cf
+ Low range: four 20 kOhm units, two in series, two in parallel, and Cf
 ------------------------------------------------------------} 0 -1000 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 100 -860 0 0 {name=R0 L=85.63 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 100 -890 0 1 {name=l_r0p lab=IN}
-C {devices/lab_pin.sym} 100 -830 0 1 {name=l_r0m lab=RNG_LO}
-C {devices/lab_pin.sym} 80 -860 0 0 {name=l_r0b lab=VSS}
-T {L=85.63 gives 20.0 kOhm at tt} 120 -870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} -20 -860 0 0 {name=R11 L=85.63 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -20 -890 0 1 {name=l_r11p lab=IN}
+C {devices/lab_pin.sym} -20 -830 0 1 {name=l_r11m lab=lo_a}
+C {devices/lab_pin.sym} -40 -860 0 0 {name=l_r11b lab=VSS}
+C {sky130_fd_pr/res_high_po_1p41.sym} 60 -860 0 0 {name=R12 L=85.63 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 60 -890 0 1 {name=l_r12p lab=lo_a}
+C {devices/lab_pin.sym} 60 -830 0 1 {name=l_r12m lab=RNG_LO}
+C {devices/lab_pin.sym} 40 -860 0 0 {name=l_r12b lab=VSS}
+C {sky130_fd_pr/res_high_po_1p41.sym} 140 -860 0 0 {name=R13 L=85.63 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 140 -890 0 1 {name=l_r13p lab=IN}
+C {devices/lab_pin.sym} 140 -830 0 1 {name=l_r13m lab=lo_b}
+C {devices/lab_pin.sym} 120 -860 0 0 {name=l_r13b lab=VSS}
+C {sky130_fd_pr/res_high_po_1p41.sym} 220 -860 0 0 {name=R14 L=85.63 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 220 -890 0 1 {name=l_r14p lab=lo_b}
+C {devices/lab_pin.sym} 220 -830 0 1 {name=l_r14m lab=RNG_LO}
+C {devices/lab_pin.sym} 200 -860 0 0 {name=l_r14b lab=VSS}
+T {L=85.63 gives 20.0 kOhm a unit at tt, as the high range} -20 -810 0 0 0.2 0.2 {}
+T {two pairs in parallel halve the spread of one unit} -20 -795 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -860 0 0 {name=C0 W=37.27 L=37.27 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -890 0 1 {name=l_c0t lab=IN}
 C {devices/lab_pin.sym} 400 -830 0 1 {name=l_c0b lab=RNG_LO}
@@ -243,23 +256,3 @@ C {devices/lab_pin.sym} 2320 -210 0 1 {name=l_m24d lab=shi_on}
 C {devices/lab_pin.sym} 2320 -150 0 1 {name=l_m24s lab=VSS}
 C {devices/lab_pin.sym} 2320 -180 0 1 {name=l_m24b lab=VSS}
 T {same as first stage} 2340 -190 0 0 0.2 0.2 {}
-
-T {------------------------------------------------------------
- Estimated wire loads
-------------------------------------------------------------} 1800 0 0 0 0.3 0.3 {}
-C {devices/capa.sym} 1900 140 0 0 {name=C2 m=1 value=15f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1900 110 0 1 {name=l_c2p lab=RNG_LO}
-C {devices/lab_pin.sym} 1900 170 0 1 {name=l_c2m lab=VSS}
-T {low range node, 60 um to both gates} 1920 130 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2200 140 0 0 {name=C3 m=1 value=25f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2200 110 0 1 {name=l_c3p lab=RNG_HI}
-C {devices/lab_pin.sym} 2200 170 0 1 {name=l_c3m lab=VSS}
-T {high range node, across the array} 2220 130 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1900 300 0 0 {name=C4 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1900 270 0 1 {name=l_c4p lab=OTA_OUT}
-C {devices/lab_pin.sym} 1900 330 0 1 {name=l_c4m lab=VSS}
-T {OTA_OUT spine to both force gates} 1920 290 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2200 300 0 0 {name=C5 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2200 270 0 1 {name=l_c5p lab=IN}
-C {devices/lab_pin.sym} 2200 330 0 1 {name=l_c5m lab=VSS}
-T {IN inside the array} 2220 290 0 0 0.2 0.2 {}
