@@ -6,9 +6,8 @@
 
 set layout_root [file dirname [file normalize [info script]]]
 set project_root [file dirname $layout_root]
-set build_mag [file join $project_root build layout]
 set build_gds [file join $project_root build gds]
-file mkdir $build_mag $build_gds
+file mkdir $build_gds
 
 snap internal
 drc off
@@ -26,15 +25,12 @@ proc cell_begin {name} {
     select clear
 }
 
-# Writes the .mag into build/layout and the GDS into build/gds
+# Writes the GDS into build/gds; the cell stays in memory under its own name
+# for the level above
 proc cell_end {name} {
-    global build_mag build_gds
+    global build_gds
     load $name -silent
     select top cell
-    drc on
-    drc catchup
-    drc off
-    save [file join $build_mag $name]
     gds write [file join $build_gds $name.gds]
 }
 
