@@ -7,8 +7,9 @@ nildrop-tia range switch testbench
 * One feedback network per range, OTA_OUT swept from VREF to 1.4 V
 * ============================================================================
 * The sink on IN pulls 2 uA through the 200 kOhm chain and 20 uA through the
-* 20 kOhm unit, so IN stays 0.4 V below the range node in both. 1 uA is drawn
-* through the sense gate from OUT, so the force gate carries 3 uA and 21 uA.
+* 20 kOhm low range, so IN stays 0.4 V below the range node in both. 1 uA is
+* drawn through the sense gate from OUT, so the force gate carries 3 uA and
+* 21 uA.
 vdd      vdd      0        {vdd}
 vota     ota_out  0        1.4
 vhigh    en_high  0        {vdd}
