@@ -214,15 +214,8 @@ proc fb_net::draw {} {
     set gate_y0   [expr {$track(OTA_OUT) + 1.8}]
     set ota_x     47.5
 
-    set out_x     [on_grid [expr {$c1_right + 3.0}]]
-    set chain_x0  [on_grid [expr {$out_x + 1.5}]]
-    set lane_x0   [on_grid [expr {$chain_x0 + 4 * 3.16 + 3 * 2.2 + 2.0}]]
-    set width     [expr {ceil($lane_x0 + 8.3)}]
     set height    [expr {ceil($ring_y2 + 3.9)}]
     set ota_y     [expr {$height - 3.0}]
-
-    box5 metal1 0 0 $width $rail
-    box5 metal1 0 [expr {$height - $rail}] $width $height
 
     # ========================================================================
     # Resistor array
@@ -367,6 +360,18 @@ proc fb_net::draw {} {
     }
     set n_right $x
 
+    # OUT, the drivers and the enable lanes right of the gates and of C1
+    set right_of  [expr {max($c1_right, $n_right)}]
+    set out_x     [on_grid [expr {$right_of + 3.0}]]
+    set chain_x0  [on_grid [expr {$out_x + 1.5}]]
+    set chains_width [expr {3 * 2.2}]
+    foreach name {M9 M11 M13 M15 M17 M19 M21 M23} {
+        # a MOSFET's outline is L + 1.43 um wide
+        set chains_width [expr {$chains_width + [lindex $size($name) 2] + 1.43}]
+    }
+    set lane_x0   [on_grid [expr {$chain_x0 + $chains_width + 2.0}]]
+    set width     [expr {ceil($lane_x0 + 8.3)}]
+
     foreach {name left right} {
         M2 OTA_OUT RNG_LO   M4 OTA_OUT RNG_HI   M6 OUT RNG_LO   M8 OUT RNG_HI
         M1 OTA_OUT RNG_LO   M3 OTA_OUT RNG_HI   M5 OUT RNG_LO   M7 OUT RNG_HI
@@ -378,10 +383,10 @@ proc fb_net::draw {} {
     wire_x metal2 $ota_x [tcl::mathfunc::max {*}$reach(OTA_OUT)] $track(OTA_OUT) 0.8
     wire_x metal2 [tcl::mathfunc::min {*}$reach(OUT)] [expr {$out_x + 0.5}] $track(OUT) 0.8
     wire_x metal2 [expr {$lo_x - 0.37}] [expr {[tcl::mathfunc::max {*}$reach(RNG_LO)] + 0.25}] $track(RNG_LO) 0.8
-    wire_x metal2 [expr {$hi_x - 0.25}] [expr {[tcl::mathfunc::max {*}$reach(RNG_HI)] + 0.25}] $track(RNG_HI) 0.8
-
     # High-range bottom plate, straight down from its track
     set c1_tab [expr {$c1_right - 2.6}]
+    lappend reach(RNG_HI) $c1_tab
+    wire_x metal2 [expr {$hi_x - 0.25}] [expr {[tcl::mathfunc::max {*}$reach(RNG_HI)] + 0.25}] $track(RNG_HI) 0.8
     wire_y metal2 $c1_tab [expr {$cap_y + $c1_l + 1.2}] $track(RNG_HI) 0.8
     box5 metal3 [expr {$c1_tab - 0.5}] [expr {$cap_y + $c1_l + 0.2}] [expr {$c1_tab + 0.5}] [expr {$cap_y + $c1_l + 1.9}]
     contact via2 $c1_tab [expr {$cap_y + $c1_l + 1.4}]
@@ -397,7 +402,7 @@ proc fb_net::draw {} {
     wire_x metal1 [expr {$vdd_x - 0.4}] [expr {$ota_x + 3.1}] $tie_y 0.6
     box5 metal1 [expr {$vdd_x - 0.4}] [expr {$tie_y - 0.3}] [expr {$vdd_x + 0.4}] $height
 
-    set vss_x [expr {$c1_right + 0.8}]
+    set vss_x [expr {$right_of + 0.8}]
     set tie_y [expr {$gate_y0 + 1.8}]
     tap_tie $n_right $tie_y
     wire_x metal1 [expr {$n_right - 0.1}] [expr {$vss_x + 0.3}] $tie_y 0.6
@@ -504,7 +509,7 @@ proc fb_net::draw {} {
     box5 metal1 [expr {$width - 1.1}] 0 [expr {$width - 0.5}] [expr {$vss_row + 0.3}]
 
     # ========================================================================
-    # Ports
+    # Rails and ports
     # ========================================================================
 
     pin VDD     metal1 0 [expr {$height - $rail}] $width $height 1
