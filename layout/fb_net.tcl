@@ -181,6 +181,8 @@ proc fb_net::draw {} {
     # Capacitors along the bottom, the resistor array above the low-range
     # one, the range gates right of the array, the drivers top right.
 
+    # The bottom plate reaches 0.2 um past the MIM on three sides and
+    # 1.66 um on the side of its contact strip.
     set rail      2.0
     set cap_y     3.0
     set c0_x      4.0
@@ -189,21 +191,25 @@ proc fb_net::draw {} {
     set c1_right  [expr {$c1_x + $c1_w + 1.86}]
     set cap_top   [expr {$cap_y + max($c0_l, $c1_l) + 0.4}]
 
+    # A strip is its body, 0.16 um shorter than L, with a 2.16 um contact
+    # head at each end; the metal1 pads sit inside the heads.
     set pitch     1.89
     set ring      0.6
     set ring_x1   4.0
-    set centre_y  [expr {$cap_top + 54.83}]
+    set body      [expr {($unit_l - 0.16) / 2.0}]
+    set head      [expr {$body + 2.16}]
+    set centre_y  [expr {$cap_top + 8.33 + $head + 1.605}]
     set strips {}
     for {set k 0} {$k < 16} {incr k} {
         lappend strips [expr {$ring_x1 + $ring + 1.0 + $unit_w / 2.0 + $k * $pitch}]
     }
     set ring_x2   [expr {[lindex $strips 15] + $unit_w / 2.0 + 1.0 + $ring}]
-    set ring_y1   [expr {$centre_y - 46.5}]
-    set ring_y2   [expr {$centre_y + 47.6}]
-    set pad_low   [expr {$centre_y - 44.865}]
-    set pad_high  [expr {$centre_y - 42.76}]
-    set top_low   [expr {$centre_y + 42.76}]
-    set top_high  [expr {$centre_y + 44.865}]
+    set ring_y1   [expr {$centre_y - $head - 1.605}]
+    set ring_y2   [expr {$centre_y + $head + 2.705}]
+    set pad_low   [expr {$centre_y - $body - 2.13}]
+    set pad_high  [expr {$centre_y - $body - 0.025}]
+    set top_low   [expr {$centre_y + $body + 0.025}]
+    set top_high  [expr {$centre_y + $body + 2.13}]
 
     # IN, then the tracks under the range gates from the bottom up
     set in_y      [expr {$cap_top + 2.1}]
@@ -227,7 +233,7 @@ proc fb_net::draw {} {
     for {set k 0} {$k < 16} {incr k} {
         set name [expr {$k == 0 || $k == 15 ? "RD$k" : "R$k"}]
         device res_high_po_1p41 $name [expr {[lindex $strips $k] - $unit_w / 2.0}] \
-            [expr {$centre_y - 44.895}] [list w $unit_w l $unit_l guard 0]
+            [expr {$centre_y - $head}] [list w $unit_w l $unit_l guard 0]
     }
 
     # Tap ring on VSS. Only its top and bottom are contacted, so that the
