@@ -311,7 +311,7 @@ proc fb_net::draw {} {
     # IN
     # ========================================================================
     # From strip 6 straight down to the low-range top plate and out to the
-    # left edge, with nothing else crossing its path. The metal3 pad keeps
+    # left edge, crossed only by the ring's VSS tie. The metal3 pad keeps
     # 1.34 um from the capacitor (capm.11).
 
     set in_x [lindex $strips 6]
