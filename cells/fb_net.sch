@@ -50,7 +50,7 @@ C {sky130_fd_pr/res_high_po_1p41.sym} 100 -640 0 0 {name=R1 L=85.63 model=res_hi
 C {devices/lab_pin.sym} 100 -670 0 1 {name=l_r1p lab=IN}
 C {devices/lab_pin.sym} 100 -610 0 1 {name=l_r1m lab=hi1}
 C {devices/lab_pin.sym} 80 -640 0 0 {name=l_r1b lab=VSS}
-T {same unit as R0, each its own draw} 120 -650 0 0 0.2 0.2 {}
+T {same unit as the low range, each its own draw} 120 -650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 100 -520 0 0 {name=R2 L=85.63 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 100 -550 0 1 {name=l_r2p lab=hi1}
 C {devices/lab_pin.sym} 100 -490 0 1 {name=l_r2m lab=hi2}

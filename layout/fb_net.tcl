@@ -10,42 +10,34 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 namespace eval fb_net {
     variable size
-    #             model               W       L       fingers
-    array set size {
-        R       {res_high_po_1p41   1.41    85.63   1}
-        C0      {cap_mim_m3_1       37.27   37.27   1}
-        C1      {cap_mim_m3_1       19.7    19.7    1}
-        M1      {nfet_01v8_lvt      20      0.15    1}
-        M2      {pfet_01v8_lvt      40      0.35    1}
-        M3      {nfet_01v8_lvt      20      0.15    1}
-        M4      {pfet_01v8_lvt      40      0.35    1}
-        M5      {nfet_01v8_lvt      4       0.15    1}
-        M6      {pfet_01v8_lvt      12      0.35    1}
-        M7      {nfet_01v8_lvt      4       0.15    1}
-        M8      {pfet_01v8_lvt      12      0.35    1}
-        M9      {pfet_01v8          2       0.15    1}
-        M10     {nfet_01v8          1       0.15    1}
-        M11     {pfet_01v8          2       0.15    1}
-        M12     {nfet_01v8          1       0.15    1}
-        M13     {pfet_01v8          2       0.15    1}
-        M14     {nfet_01v8          1       0.15    1}
-        M15     {pfet_01v8          2       0.15    1}
-        M16     {nfet_01v8          1       0.15    1}
-        M17     {pfet_01v8          1       0.15    1}
-        M18     {nfet_01v8          0.5     0.15    1}
-        M19     {pfet_01v8          1       0.15    1}
-        M20     {nfet_01v8          0.5     0.15    1}
-        M21     {pfet_01v8          1       0.15    1}
-        M22     {nfet_01v8          0.5     0.15    1}
-        M23     {pfet_01v8          1       0.15    1}
-        M24     {nfet_01v8          0.5     0.15    1}
-    }
-    # R        20.0 kOhm unit at tt, sixteen strips with the two dummies
-    # C0, C1   Cf of the low and high range, as in the schematic
-    # M1-M4    force gates, 500 Ohm at most with OTA_OUT at 1.4 V
-    # M5-M8    sense gates, they carry only the sampling charge of OUT
-    # M9-M16   force gate drivers, two inverters per enable
-    # M17-M24  sense gate drivers, half the force drivers
+    #              model               W      L      fingers
+    set size(R)   {res_high_po_1p41   1.41   85.63  1} ;# 20.0 kOhm at tt, every unit and dummy
+    set size(C0)  {cap_mim_m3_1       37.27  37.27  1} ;# low-range Cf, as in the schematic
+    set size(C1)  {cap_mim_m3_1       19.7   19.7   1} ;# high-range Cf, as in the schematic
+    set size(M1)  {nfet_01v8_lvt      20     0.15   1} ;# below 600 Ohm mid-rail at 1.62 V, -40 C
+    set size(M2)  {pfet_01v8_lvt      40     0.35   1} ;# 135 Ohm at 1.4 V, slow, cold
+    set size(M3)  {nfet_01v8_lvt      20     0.15   1} ;# as M1
+    set size(M4)  {pfet_01v8_lvt      40     0.35   1} ;# as M2
+    set size(M5)  {nfet_01v8_lvt      4      0.15   1} ;# 2.6 kOhm worst with M6, 2 pF pole above 25 MHz
+    set size(M6)  {pfet_01v8_lvt      12     0.35   1} ;# carries the upper half of the range
+    set size(M7)  {nfet_01v8_lvt      4      0.15   1} ;# as M5
+    set size(M8)  {pfet_01v8_lvt      12     0.35   1} ;# as M6
+    set size(M9)  {pfet_01v8          2      0.15   1} ;# 1 ns edges into 60 fF of gate
+    set size(M10) {nfet_01v8          1      0.15   1} ;# half the PMOS for equal edges
+    set size(M11) {pfet_01v8          2      0.15   1} ;# as M9
+    set size(M12) {nfet_01v8          1      0.15   1} ;# as M10
+    set size(M13) {pfet_01v8          2      0.15   1} ;# as M9
+    set size(M14) {nfet_01v8          1      0.15   1} ;# as M10
+    set size(M15) {pfet_01v8          2      0.15   1} ;# as M9
+    set size(M16) {nfet_01v8          1      0.15   1} ;# as M10
+    set size(M17) {pfet_01v8          1      0.15   1} ;# sense gates are small
+    set size(M18) {nfet_01v8          0.5    0.15   1} ;# half the PMOS
+    set size(M19) {pfet_01v8          1      0.15   1} ;# as M17
+    set size(M20) {nfet_01v8          0.5    0.15   1} ;# as M18
+    set size(M21) {pfet_01v8          1      0.15   1} ;# as M17
+    set size(M22) {nfet_01v8          0.5    0.15   1} ;# as M18
+    set size(M23) {pfet_01v8          1      0.15   1} ;# as M17
+    set size(M24) {nfet_01v8          0.5    0.15   1} ;# as M18
 }
 
 # ============================================================================
