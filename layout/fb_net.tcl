@@ -400,6 +400,14 @@ proc fb_net::draw {} {
     wire_x metal1 [expr {$vdd_x - 0.4}] [expr {$ota_x + 3.1}] $tie_y 0.6
     box5 metal1 [expr {$vdd_x - 0.4}] [expr {$tie_y - 0.3}] [expr {$vdd_x + 0.4}] $height
 
+    # The sense PMOS ring, where M6 and M8 meet, over the force PMOS to VDD
+    set sense_x [expr {[dict get $dev(M6) cx] + [dict get $dev(M6) width] / 2.0}]
+    set sense_y [dict get $dev(M6) top]
+    set over_y  [expr {[dict get $dev(M2) top] + 1.2}]
+    tap_tie $sense_x $sense_y
+    wire_y metal1 $sense_x $sense_y $over_y 0.4
+    wire_x metal1 [expr {$vdd_x - 0.4}] [expr {$sense_x + 0.2}] $over_y 0.4
+
     set vss_x [expr {$right_of + 0.8}]
     set tie_y [expr {$gate_y0 + 1.8}]
     tap_tie $n_right $tie_y
