@@ -381,6 +381,7 @@ proc fb_net::draw {} {
     wire_x metal2 $ota_x [tcl::mathfunc::max {*}$reach(OTA_OUT)] $track(OTA_OUT) 0.8
     wire_x metal2 [tcl::mathfunc::min {*}$reach(OUT)] [expr {$out_x + 0.5}] $track(OUT) 0.8
     wire_x metal2 [expr {$lo_x - 0.37}] [expr {[tcl::mathfunc::max {*}$reach(RNG_LO)] + 0.25}] $track(RNG_LO) 0.8
+
     # High-range bottom plate, straight down from its track
     set c1_tab [expr {$c1_right - 2.6}]
     lappend reach(RNG_HI) $c1_tab
