@@ -148,8 +148,6 @@ bias_unit 0 2 IB_DAC DAC_TAP "cascode, 1 unit of 5 for IB_DAC" \
 
 poly_res R1 1400 -200 82 IBIAS BOTTOM_GATE VSS "L=82: 20k, I*R near 0.2 V at tt"
 mim C1 1400 200 32 32 BOTTOM_GATE VSS "32x32 MIM: 2.1 pF on gate line"
-wire_cap CW1 1700 -200 5f IBIAS "IBIAS pin to cascode gates"
-wire_cap CW2 1700 200 10f BOTTOM_GATE "gate line across 11 units"
 sheet_write [file join $cells_dir bias_rx.sch]
 
 # ============================================================================
