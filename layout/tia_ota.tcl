@@ -97,8 +97,105 @@ proc tia_ota::draw {} {
         set size($device) [list $model $width $length $fingers $copies]
     }
 
-    set cell_width  122.0
-    set cell_height 175.5
+    # ------------------------------------------------------------------------
+    # Floorplan from the sizes
+    # ------------------------------------------------------------------------
+    # Bottom tier: M5, RZ, the met2 verticals and the loads. Middle tier: CC
+    # and the pair. Top: the PMOS unit array. Every position below follows
+    # from the size table.
+
+    # Spines of the PMOS array on met1, on its left
+    set out_x      {1.0 2.0}
+    set tail_x     {3.0 4.0}
+    set ib_x       {5.0 6.0}
+
+    lassign $size(M5) model width length fingers
+    set m5_x 4.0
+    set m5_finger [expr {double($width) / $fingers}]
+    set m5_right [expr {$m5_x + [mos_width $model $length $fingers]}]
+    set m5_top [expr {2.9 + 0.13 + $m5_finger + 0.7}]
+
+    lassign $size(RZ) model width length
+    set rz_left [expr {$m5_right + 1.9}]
+    set rz_x [expr {$rz_left + 1.27}]
+    set rz_top [expr {1.6 - 0.265 + $length + 5.82}]
+
+    lassign $size(CC) model cc_width cc_length
+    set cc_right [expr {3.0 + $cc_width + 1.86}]
+
+    # Met2 verticals between RZ and the loads
+    set zero_left  [expr {max($rz_x + 2.03, $cc_right + 0.6)}]
+    set zero_x     [list $zero_left [expr {$zero_left + 0.4}]]
+    set trim_b_x   [list [expr {$zero_left + 1.3}] [expr {$zero_left + 1.9}]]
+    set inp_x      [list [expr {$zero_left + 2.7}] [expr {$zero_left + 3.3}]]
+    set trim_a_x   [list [expr {$zero_left + 4.1}] [expr {$zero_left + 4.7}]]
+
+    lassign $size(M3) model width length fingers
+    set load_fingers [expr {$fingers / 2}]
+    set load_finger [expr {double($width) / 2 / $load_fingers}]
+    set load_step [expr {[mos_width $model $length $load_fingers] + 0.6}]
+    set load_x [expr {$zero_left + 5.7}]
+    set load_right [expr {$load_x + 6 * $load_step - 0.6}]
+    set load_top [expr {2.9 + 0.13 + $load_finger + 0.7}]
+
+    # Channel tracks above the bottom tier, on met1
+    set tier_top [expr {max($rz_top, $m5_top, $load_top)}]
+    set low_track  [list [expr {$tier_top + 0.85}] [expr {$tier_top + 1.45}]]
+    set high_track [list [expr {$tier_top + 2.05}] [expr {$tier_top + 2.65}]]
+    set middle_y   [expr {$tier_top + 3.85}]
+
+    # Pair, rows of two pieces between dummies inside the ring
+    lassign $size(M1) model width length fingers
+    set pair_fingers [expr {$fingers / 2}]
+    set pair_finger [expr {double($width) / $fingers}]
+    set piece_width [mos_width $model $length $pair_fingers]
+    set dummy_width [mos_width $model $length 1]
+    set lower_y [expr {$middle_y + 1.135}]
+    set upper_y [expr {$lower_y + 0.5 + $pair_finger + 1.5 - 0.31}]
+    set dummy_left [expr {[lindex $inp_x 1] + 0.6}]
+    set left_x [expr {$dummy_left + $dummy_width + 0.6}]
+    set gap_x [expr {$left_x + $piece_width}]
+    set right_x [expr {$gap_x + 2.4}]
+    set dummy_right [expr {$right_x + $piece_width + 0.6}]
+    set inn_x [list [expr {$dummy_right + $dummy_width + 0.6}] [expr {$dummy_right + $dummy_width + 1.2}]]
+    set gate_top [expr {$upper_y + 0.31 + $pair_finger + 0.205 + 0.41}]
+    set inn_track [list [expr {$gate_top + 0.45}] [expr {$gate_top + 0.95}]]
+    set inp_track [list [expr {$gate_top + 1.35}] [expr {$gate_top + 1.85}]]
+    set ring [list [expr {[lindex $zero_x 1] + 0.7}] $middle_y \
+                  [expr {[lindex $inn_x 1] + 1.2}] [expr {$gate_top + 2.95}]]
+
+    # Tracks above the middle tier, on met2
+    set cc_top [expr {$middle_y + $cc_length + 0.4}]
+    set zero_track [list [expr {$cc_top + 2.0}] [expr {$cc_top + 2.6}]]
+    set tail_low [expr {max([lindex $zero_track 1], [lindex $ring 3]) + 1.5}]
+    set tail_track [list $tail_low [expr {$tail_low + 0.8}]]
+
+    # PMOS unit array
+    lassign $size(MB) model width length fingers
+    set units [expr {1 + [lindex $size(MT) 4] + [lindex $size(M6) 4]}]
+    set columns [expr {int(ceil(sqrt($units)))}]
+    set rows [expr {int(ceil(double($units) / $columns))}]
+    set unit_finger [expr {double($width) / $fingers}]
+    set unit_width [mos_width $model $length $fingers]
+    set end_width [mos_width $model $length 2]
+    set row_pitch [expr {$unit_finger + 2.6}]
+    set array_y [expr {[lindex $tail_track 1] + 3.2}]
+    set first_x [expr {7.0 + $end_width + 0.6}]
+    set end_right [expr {$first_x + $columns * ($unit_width + 0.6)}]
+    set vdd_x [list [expr {$end_right + $end_width + 0.9}] [expr {$end_right + $end_width + 2.4}]]
+
+    # Outline rounded up to 0.5 um for the core floorplan
+    set cell_width [expr {max([lindex $vdd_x 1] + 1.5, [lindex $ring 2] + 2.0, $load_right + 1.0)}]
+    set cell_width [expr {ceil($cell_width * 2) / 2.0}]
+    set cell_height [expr {ceil(($array_y + $rows * $row_pitch + 2.5) * 2) / 2.0}]
+
+    # Each finger must hold the buses that cross it
+    foreach {name finger least} [list M5 $m5_finger 1.6 M3 $load_finger 3.0 \
+                                     M1 $pair_finger 4.1 MB $unit_finger 4.5] {
+        if {$finger < $least} {
+            error "$name fingers of $finger um are narrower than the $least um its buses need"
+        }
+    }
 
     cell_begin tia_ota
 
@@ -108,37 +205,21 @@ proc tia_ota::draw {} {
 
     rect metal1 0 0 $cell_width 2
     rect metal1 0 [expr {$cell_height - 2}] $cell_width $cell_height
-    foreach {x1 x2} [list 0.5 31.3 35.2 [expr {$cell_width - 0.5}]] {
+    foreach {x1 x2} [list 0.5 [expr {$rz_x - 1.97}] [expr {$rz_x + 1.93}] [expr {$cell_width - 0.5}]] {
         rect psd $x1 0.55 $x2 1.45
         rect psc [expr {$x1 + 0.3}] 0.83 [expr {$x2 - 0.3}] 1.17
         rect locali [expr {$x1 + 0.1}] 0.75 [expr {$x2 - 0.1}] 1.25
         rect viali [expr {$x1 + 0.3}] 0.83 [expr {$x2 - 0.3}] 1.17
     }
 
-    # Vertical routes: spines of the PMOS array on met1, the rest on met2
-    set out_x      {1.0 2.0}
-    set tail_x     {3.0 4.0}
-    set ib_x       {5.0 6.0}
-    set vdd_x      {119.0 120.5}
-    set zero_x     {35.3 35.7}
-    set trim_b_x   {36.6 37.2}
-    set inp_x      {38.0 38.6}
-    set trim_a_x   {39.4 40.0}
-
-    # Channel tracks between the bottom tier and the middle tier, on met1
-    set low_track  {24.0 24.6}
-    set high_track {25.2 25.8}
-    set tail_track {56.0 56.8}
-    set zero_track {53.9 54.5}
-
     # ------------------------------------------------------------------------
     # M5, second stage
     # ------------------------------------------------------------------------
 
     lassign $size(M5) model width length fingers
-    set m5 [mos $model M5 4.0 2.9 [expr {double($width) / $fingers}] $length $fingers top]
+    set m5 [mos $model M5 $m5_x 2.9 $m5_finger $length $fingers top]
     lassign [dict get $m5 diff] d1 d2
-    set out_bus [list [expr {$d1 + 3.5}] [expr {$d1 + 4.5}]]
+    set out_bus [list [expr {$d1 + $m5_finger / 2 - 0.5}] [expr {$d1 + $m5_finger / 2 + 0.5}]]
     set index 0
     foreach x [dict get $m5 strips] {
         if {$index % 2 == 0} {
@@ -154,17 +235,17 @@ proc tia_ota::draw {} {
     lassign [dict get $m5 pad] p1 p2
     lassign [dict get $m5 poly] x1 x2
     rect metal1 $x1 $p1 $x2 [expr {$p2 + 0.18}]
-    via via1 28.5 [expr {$p1 + 0.04}] 28.9 [expr {$p2 + 0.14}]
-    rect metal2 28.5 $p1 28.9 [lindex $low_track 1]
-    via via1 28.5 [expr {[lindex $low_track 0] + 0.1}] 28.9 [expr {[lindex $low_track 1] - 0.1}]
+    set m5_gate [expr {$m5_right - 1.6}]
+    via via1 $m5_gate [expr {$p1 + 0.04}] [expr {$m5_gate + 0.4}] [expr {$p2 + 0.14}]
+    rect metal2 $m5_gate $p1 [expr {$m5_gate + 0.4}] [lindex $low_track 1]
+    via via1 $m5_gate [expr {[lindex $low_track 0] + 0.1}] [expr {$m5_gate + 0.4}] [expr {[lindex $low_track 1] - 0.1}]
 
     # ------------------------------------------------------------------------
     # RZ, nulling resistor, ring in the VSS rail, TRIM_B at the upper end
     # ------------------------------------------------------------------------
 
     lassign $size(RZ) model width length
-    device $model RZ 32.0 1.6 [list w $width l $length guard 1]
-    set rz_x 33.27
+    device $model RZ $rz_left 1.6 [list w $width l $length guard 1]
     rect locali [expr {$rz_x - 1.355}] 1.45 [expr {$rz_x + 1.355}] 1.75
     rect viali [expr {$rz_x - 1.0}] 1.515 [expr {$rz_x + 1.0}] 1.685
     set pad_low [expr {1.6 + 0.595}]
@@ -179,21 +260,19 @@ proc tia_ota::draw {} {
     # ------------------------------------------------------------------------
 
     lassign $size(M3) model width length fingers
-    set piece_fingers [expr {$fingers / 2}]
-    set piece_width [expr {double($width) / 2 / $piece_fingers}]
-    set piece_step [expr {[mos_width $model $length $piece_fingers] + 0.6}]
     set load_y 2.9
-    set trim_a_bus {5.0 5.8}
-    set trim_b_bus {9.0 9.8}
+    set load_diff [expr {$load_y + 0.13}]
+    set trim_a_bus [list [expr {$load_diff + 0.4}] [expr {$load_diff + 1.2}]]
+    set trim_b_bus [list [expr {$load_diff + $load_finger - 1.2}] [expr {$load_diff + $load_finger - 0.4}]]
     set index 0
     foreach kind {D M3 M4 M4 M3 D} {
-        set x [expr {41.0 + $index * $piece_step}]
+        set x [expr {$load_x + $index * $load_step}]
         if {$kind eq "D"} {
-            set load [mos $model LD$index $x [expr {$load_y - 0.31}] $piece_width $length $piece_fingers bottom]
+            set load [mos $model LD$index $x [expr {$load_y - 0.31}] $load_finger $length $load_fingers bottom]
             lassign [dict get $load strips] s1
             rect metal1 [expr {$s1 - 0.115}] 1.5 [expr {[lindex [dict get $load strips] end] + 0.115}] [expr {[lindex [dict get $load diff] 0] + 0.1}]
         } else {
-            set load [mos $model L$kind$index $x $load_y $piece_width $length $piece_fingers top]
+            set load [mos $model L$kind$index $x $load_y $load_finger $length $load_fingers top]
             set strip_index 0
             foreach xs [dict get $load strips] {
                 if {$strip_index % 2 == 0} {
@@ -233,19 +312,8 @@ proc tia_ota::draw {} {
     # below it. A is M1 on INN and TRIM_A, B is M2 on INP and TRIM_B.
 
     lassign $size(M1) model width length fingers
-    set piece_fingers [expr {$fingers / 2}]
-    set finger_width [expr {double($width) / $fingers}]
-    set piece_width [mos_width $model $length $piece_fingers]
-    set dummy_width [mos_width $model $length 1]
-    set ring {36.4 27.0 87.3 43.7}
-    set lower_y 28.135
-    set upper_y [expr {$lower_y + 0.5 + $finger_width + 1.5 - 0.31}]
-    set dummy_left 39.2
-    set left_x [expr {$dummy_left + $dummy_width + 0.6}]
-    set gap_x [expr {$left_x + $piece_width}]
-    set right_x [expr {$gap_x + 2.4}]
-    set dummy_right [expr {$right_x + $piece_width + 0.6}]
-    set inn_x [list [expr {$dummy_right + $dummy_width + 0.6}] [expr {$dummy_right + $dummy_width + 1.2}]]
+    set finger_width $pair_finger
+    set piece_fingers $pair_fingers
     set tail_jumper [list [expr {$gap_x + 0.26}] [expr {$gap_x + 0.62}]]
     set trim_a_jumper [list [expr {$gap_x + 0.96}] [expr {$gap_x + 1.32}]]
     set trim_b_jumper [list [expr {$gap_x + 1.66}] [expr {$gap_x + 2.02}]]
@@ -316,8 +384,6 @@ proc tia_ota::draw {} {
     rect metal1 [lindex $trim_b_jumper 0] [lindex $bus(lower,TRIM_B) 0] [lindex $trim_b_jumper 1] [lindex $bus(upper,TRIM_B) 1]
 
     # Gates: INN over the upper row to the right, INP above it to the left
-    set inn_track [list [expr {[lindex $ring 3] - 2.5}] [expr {[lindex $ring 3] - 2.0}]]
-    set inp_track [list [expr {[lindex $ring 3] - 1.6}] [expr {[lindex $ring 3] - 1.1}]]
     foreach {row kind} {upper A upper B lower B lower A} {
         lassign $gate($row,$kind) x1 x2 p1 p2
         if {$row eq "upper"} {
@@ -352,7 +418,7 @@ proc tia_ota::draw {} {
     lassign [span $bus_span(lower,TRIM_B)] x1 x2
     rect metal2 [expr {$x1 - 0.2}] [lindex $low_track 0] [expr {$x1 + 0.2}] [lindex $bus(lower,TRIM_B) 1]
     via via1 [expr {$x1 - 0.2}] [expr {[lindex $low_track 0] + 0.1}] [expr {$x1 + 0.2}] [expr {[lindex $low_track 1] - 0.1}]
-    rect metal1 28.5 [lindex $low_track 0] [expr {$load_trim_b + 0.4}] [lindex $low_track 1]
+    rect metal1 $m5_gate [lindex $low_track 0] [expr {$load_trim_b + 0.4}] [lindex $low_track 1]
 
     # Guard ring on TAIL and the well
     lassign $ring rx1 ry1 rx2 ry2
@@ -377,26 +443,25 @@ proc tia_ota::draw {} {
     # ------------------------------------------------------------------------
 
     lassign $size(CC) model width length
-    device $model CC 3.0 27.0 [list w $width l $length wmax 0 lmax 0]
-    set cc_top [expr {27.0 + $length + 0.4}]
-    rect metal3 2.3 38.0 3.1 40.0
-    via via2 2.4 38.6 2.9 39.4
-    rect metal2 [lindex $out_x 0] 38.55 2.9 39.45
-    via via1 [expr {[lindex $out_x 0] + 0.1}] 38.6 [expr {[lindex $out_x 1] - 0.1}] 39.4
-    rect metal4 15.1 [expr {$cc_top - 0.6}] 15.9 [lindex $zero_track 1]
-    rect metal3 15.0 [expr {$cc_top + 1.3}] 17.0 [expr {[lindex $zero_track 1] + 0.4}]
-    via via3 15.3 [expr {[lindex $zero_track 0] + 0.1}] 15.7 [expr {[lindex $zero_track 1] - 0.1}]
-    via via2 16.3 [expr {[lindex $zero_track 0] + 0.1}] 16.7 [expr {[lindex $zero_track 1] - 0.1}]
-    rect metal2 16.2 [lindex $zero_track 0] [lindex $zero_x 1] [lindex $zero_track 1]
+    device $model CC 3.0 $middle_y [list w $width l $length wmax 0 lmax 0]
+    set cc_y [expr {$middle_y + $length / 2.0}]
+    rect metal3 2.3 [expr {$cc_y - 1.0}] 3.1 [expr {$cc_y + 1.0}]
+    via via2 2.4 [expr {$cc_y - 0.4}] 2.9 [expr {$cc_y + 0.4}]
+    rect metal2 [lindex $out_x 0] [expr {$cc_y - 0.45}] 2.9 [expr {$cc_y + 0.45}]
+    via via1 [expr {[lindex $out_x 0] + 0.1}] [expr {$cc_y - 0.4}] [expr {[lindex $out_x 1] - 0.1}] [expr {$cc_y + 0.4}]
+    set strap [expr {3.0 + $width / 2.0}]
+    lassign $zero_track y1 y2
+    rect metal4 [expr {$strap - 0.4}] [expr {$cc_top - 0.6}] [expr {$strap + 0.4}] $y2
+    rect metal3 [expr {$strap - 0.5}] [expr {$cc_top + 1.3}] [expr {$strap + 1.5}] [expr {$y2 + 0.4}]
+    via via3 [expr {$strap - 0.2}] [expr {$y1 + 0.1}] [expr {$strap + 0.2}] [expr {$y2 - 0.1}]
+    via via2 [expr {$strap + 0.8}] [expr {$y1 + 0.1}] [expr {$strap + 1.2}] [expr {$y2 - 0.1}]
+    rect metal2 [expr {$strap + 0.7}] $y1 [lindex $zero_x 1] $y2
 
     # ------------------------------------------------------------------------
     # MB, MT and M6: unit array, MB in the centre and MT around it
     # ------------------------------------------------------------------------
 
     lassign $size(MB) model width length fingers
-    set units [expr {1 + [lindex $size(MT) 4] + [lindex $size(M6) 4]}]
-    set columns [expr {int(ceil(sqrt($units)))}]
-    set rows [expr {int(ceil(double($units) / $columns))}]
     set slots {}
     for {set row 0} {$row < $rows} {incr row} {
         for {set column 0} {$column < $columns} {incr column} {
@@ -412,12 +477,8 @@ proc tia_ota::draw {} {
         incr index
     }
 
-    set finger_width [expr {double($width) / $fingers}]
-    set unit_width [mos_width $model $length $fingers]
-    set dummy_width [mos_width $model $length 2]
-    set row_pitch [expr {$finger_width + 2.6}]
-    set array_y 60.0
-    set first_x [expr {7.0 + $dummy_width + 0.6}]
+    set finger_width $unit_finger
+    set dummy_width $end_width
     set drain_net {MB IB MT TAIL M6 OUT}
 
     unset -nocomplain drains
@@ -428,16 +489,15 @@ proc tia_ota::draw {} {
         set row_bus(IB)   [list [expr {$diff + $finger_width - 1.2}] [expr {$diff + $finger_width - 0.4}]]
         set row_bus(TAIL) [list [expr {$diff + $finger_width - 2.6}] [expr {$diff + $finger_width - 1.8}]]
         set row_bus(OUT)  [list [expr {$diff + $finger_width - 4.0}] [expr {$diff + $finger_width - 3.2}]]
-        set right_x [expr {$first_x + $columns * ($unit_width + 0.6)}]
 
         # Strap on an n-tap, sources down to it
-        rect nsd 7.0 [expr {$strap + 0.2}] [expr {$right_x + $dummy_width}] [expr {$strap + 0.8}]
-        rect nsc 7.3 [expr {$strap + 0.35}] [expr {$right_x + $dummy_width - 0.3}] [expr {$strap + 0.65}]
-        rect locali 7.1 [expr {$strap + 0.25}] [expr {$right_x + $dummy_width - 0.1}] [expr {$strap + 0.75}]
-        rect viali 7.3 [expr {$strap + 0.35}] [expr {$right_x + $dummy_width - 0.3}] [expr {$strap + 0.65}]
+        rect nsd 7.0 [expr {$strap + 0.2}] [expr {$end_right + $dummy_width}] [expr {$strap + 0.8}]
+        rect nsc 7.3 [expr {$strap + 0.35}] [expr {$end_right + $dummy_width - 0.3}] [expr {$strap + 0.65}]
+        rect locali 7.1 [expr {$strap + 0.25}] [expr {$end_right + $dummy_width - 0.1}] [expr {$strap + 0.75}]
+        rect viali 7.3 [expr {$strap + 0.35}] [expr {$end_right + $dummy_width - 0.3}] [expr {$strap + 0.65}]
         rect metal1 7.0 [expr {$strap + 0.1}] [lindex $vdd_x 1] [expr {$strap + 0.9}]
 
-        foreach {x count} [list 7.0 2 $right_x 2] {
+        foreach {x count} [list 7.0 2 $end_right 2] {
             set dummy [mos $model UD$row[expr {int($x)}] $x [expr {$y - 0.19}] $finger_width $length $count bottom]
             rect metal1 [expr {[lindex [dict get $dummy strips] 0] - 0.115}] [expr {$strap + 0.5}] \
                 [expr {[lindex [dict get $dummy strips] end] + 0.115}] [expr {$diff + 0.1}]
@@ -502,10 +562,10 @@ proc tia_ota::draw {} {
     # Spines, the n-well and a tap under VDD above the last row
     set array_top [expr {$array_y + $rows * $row_pitch}]
     set tap_y [expr {$cell_height - 1.3}]
-    rect nsd 7.0 $tap_y [expr {$right_x + $dummy_width}] [expr {$tap_y + 0.6}]
-    rect nsc 7.3 [expr {$tap_y + 0.15}] [expr {$right_x + $dummy_width - 0.3}] [expr {$tap_y + 0.45}]
-    rect locali 7.1 [expr {$tap_y + 0.05}] [expr {$right_x + $dummy_width - 0.1}] [expr {$tap_y + 0.55}]
-    rect viali 7.3 [expr {$tap_y + 0.15}] [expr {$right_x + $dummy_width - 0.3}] [expr {$tap_y + 0.45}]
+    rect nsd 7.0 $tap_y [expr {$end_right + $dummy_width}] [expr {$tap_y + 0.6}]
+    rect nsc 7.3 [expr {$tap_y + 0.15}] [expr {$end_right + $dummy_width - 0.3}] [expr {$tap_y + 0.45}]
+    rect locali 7.1 [expr {$tap_y + 0.05}] [expr {$end_right + $dummy_width - 0.1}] [expr {$tap_y + 0.55}]
+    rect viali 7.3 [expr {$tap_y + 0.15}] [expr {$end_right + $dummy_width - 0.3}] [expr {$tap_y + 0.45}]
     rect nwell 6.3 [expr {$array_y - 0.3}] [expr {[lindex $vdd_x 1] + 0.4}] $cell_height
     rect metal1 [lindex $vdd_x 0] [expr {$array_y + 0.1}] [lindex $vdd_x 1] $cell_height
     lassign [span $spine_y(IB)] y1 y2
