@@ -11,7 +11,9 @@ namespace eval tia_ota {}
 # ============================================================================
 # W and fingers are per copy. MB, MT and M6 share one unit, so their W, L and
 # fingers must stay equal. The pair and the loads are drawn as two pieces
-# each, so their fingers must be even.
+# each, so their fingers must be even. Narrow fingers keep every diffusion
+# within 15 um of a tap (LU.2, LU.3): NMOS fingers up to about 12 um, pair
+# fingers up to about 10 um.
 #   device  model              W      L      fingers  copies  reason
 set tia_ota::sizes {
     MB      pfet_01v8_lvt      80     4      4        1       "unit diode, 10 uA"
@@ -347,7 +349,9 @@ proc tia_ota::draw {} {
         set gate($row,$kind) [concat [dict get $piece poly] [dict get $piece pad]]
     }
 
-    # Row-end dummies on TAIL, gates on the side facing the other row
+    # Row-end dummies, gates on the side facing the other row. They are tied
+    # to TAIL and not to VDD, because VDD on their p+ would forward-bias it
+    # to the well.
     foreach row {upper lower} {
         set side [expr {$row eq "upper" ? "bottom" : "top"}]
         set y [expr {$row eq "upper" ? $upper_y - 0.19 : $lower_y + 0.19}]
@@ -585,14 +589,20 @@ proc tia_ota::draw {} {
     # Ports
     # ------------------------------------------------------------------------
 
-    pin VDD    metal1 0 [expr {$cell_height - 2}] $cell_width $cell_height 1
-    pin VSS    metal1 0 0 $cell_width 2 2
-    pin INP    metal2 [expr {[lindex $inp_x 0] - 0.2}] 0 [expr {[lindex $inp_x 1] + 0.2}] 1.2 3
-    pin INN    metal2 {*}$inn_pin 4
-    pin OUT    metal2 {*}$out_pin 5
-    pin IB     metal2 {*}$ib_pin 6
-    pin TRIM_A metal2 [expr {[lindex $trim_a_x 0] - 0.2}] 0 [expr {[lindex $trim_a_x 1] + 0.2}] 1.2 7
-    pin TRIM_B metal2 [expr {[lindex $trim_b_x 0] - 0.2}] 0 [expr {[lindex $trim_b_x 1] + 0.2}] 1.2 8
+    set ports [list \
+        VDD    metal1 [list 0 [expr {$cell_height - 2}] $cell_width $cell_height] \
+        VSS    metal1 [list 0 0 $cell_width 2] \
+        INP    metal2 [list [expr {[lindex $inp_x 0] - 0.2}] 0 [expr {[lindex $inp_x 1] + 0.2}] 1.2] \
+        INN    metal2 $inn_pin \
+        OUT    metal2 $out_pin \
+        IB     metal2 $ib_pin \
+        TRIM_A metal2 [list [expr {[lindex $trim_a_x 0] - 0.2}] 0 [expr {[lindex $trim_a_x 1] + 0.2}] 1.2] \
+        TRIM_B metal2 [list [expr {[lindex $trim_b_x 0] - 0.2}] 0 [expr {[lindex $trim_b_x 1] + 0.2}] 1.2]]
+    set index 0
+    foreach {name layer box} $ports {
+        set box [lmap value $box {expr {round($value * 200) / 200.0}}]
+        pin $name $layer {*}$box [incr index]
+    }
 
     cell_size tia_ota $cell_width $cell_height
     cell_end tia_ota
