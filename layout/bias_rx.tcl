@@ -9,27 +9,28 @@ namespace eval bias_rx {}
 # ============================================================================
 # Sizes
 # ============================================================================
+# One unit is a cascode over a bottom device. The row-end dummies copy them.
 #   device      model                W      L     fingers  reason
 set bias_rx::sizes {
     cascode     nfet_01v8            4      1     1        "one per 2 uA unit, gate on IBIAS"
     bottom      nfet_01v8            4      2     1        "2 uA unit in moderate inversion"
-    dummy_top   nfet_01v8            4      1     1        "row-end dummy, as the cascode"
-    dummy_bot   nfet_01v8            4      2     1        "row-end dummy, as the bottom device"
     R1          res_high_po_1p41     1.41   82    1        "20 kOhm, I*R near 0.2 V at tt"
     C1          cap_mim_m3_1         32     32    1        "2.1 pF on the bottom gate line"
 }
 
-proc bias_rx::gen {device name x y} {
-    upvar 1 size size
-    lassign $size($device) model width length fingers
-    set extra {}
-    switch $device {
-        bottom    {set extra {topc 1 botc 0}}
-        dummy_bot {set extra {topc 0 botc 1}}
-        cascode   {set extra {topc 0 botc 1}}
-        dummy_top {set extra {topc 1 botc 0}}
-    }
-    return [device $model $name $x $y [list w $width l $length nf $fingers guard 0 {*}$extra]]
+# ============================================================================
+# Helpers
+# ============================================================================
+
+# Places one single-finger NMOS centred on x, with its gate contact on one
+# side, and returns the centres of its two strips
+proc bias_rx::unit {name entry center y side} {
+    lassign $entry model width length
+    set contacts [expr {$side eq "top" ? {topc 1 botc 0} : {topc 0 botc 1}}]
+    set left [expr {$center - $length / 2.0 - 0.29}]
+    device $model $name $left $y [list w $width l $length nf 1 guard 0 {*}$contacts]
+    set offset [expr {$length / 2.0 + 0.145}]
+    return [list [expr {$center - $offset}] [expr {$center + $offset}]]
 }
 
 # A via with both metals grown vertically, for the one-direction enclosure
@@ -46,48 +47,80 @@ proc bias_rx::span {values} {
     return [list [lindex $sorted 0] [lindex $sorted end]]
 }
 
+# ============================================================================
+# Drawing
+# ============================================================================
 # The drawing runs in a procedure of its own namespace, because the core
-# sources every leaf into one session
+# sources every leaf into one session.
+
 proc bias_rx::draw {} {
     variable sizes
     foreach {device model width length fingers reason} $sizes {
         set size($device) [list $model $width $length $fingers]
     }
+    lassign $size(cascode) model cascode_w cascode_l
+    lassign $size(bottom) model bottom_w bottom_l
+    lassign $size(R1) model r1_w r1_l
+    lassign $size(C1) model c1_w c1_l
 
     # Column order of the units, a dummy at each end. I feeds the input
     # diode, O feeds IB_OTA and X feeds IB_DAC. The I and O centroids both
     # sit on the centre column, which carries X.
-    set columns {D I O I O O X I O I I O D}
-    set unit_net   {I BOTTOM_GATE O IB_OTA X IB_DAC}
-    set tap_net    {I IN_TAP O OTA_TAP X DAC_TAP}
+    set columns  {D I O I O O X I O I I O D}
+    set unit_net {I BOTTOM_GATE O IB_OTA X IB_DAC}
+    set tap_net  {I IN_TAP O OTA_TAP X DAC_TAP}
 
-    set pitch      3.6
-    set array_x    6.2
-    set bottom_y   3.0
-    set cascode_y  9.5
-    set width      57.5
-    set height     92.0
+    # ------------------------------------------------------------------------
+    # Floorplan from the sizes
+    # ------------------------------------------------------------------------
 
-    # Horizontal buses: met1 between the rows, met2 above the cascode row
-    set bus(BOTTOM_GATE,m1) {7.29 7.69}
-    set bus(IN_TAP)         {8.05 8.45}
-    set bus(OTA_TAP)        {8.80 9.20}
-    set bus(IBIAS)          {9.45 9.78}
-    set bus(IB_DAC)         {14.80 15.20}
-    set bus(BOTTOM_GATE,m2) {15.60 16.00}
-    set bus(IB_OTA)         {16.40 16.80}
+    # Rows and the met1 buses between them
+    set bottom_y    3.0
+    set bottom_diff [list [expr {$bottom_y + 0.13}] [expr {$bottom_y + 0.13 + $bottom_w}]]
+    set gate_y      [expr {[lindex $bottom_diff 1] + 0.16}]
+    set bus(BOTTOM_GATE,m1) [list $gate_y [expr {$gate_y + 0.4}]]
+    set bus(IN_TAP)  [list [expr {$gate_y + 0.76}] [expr {$gate_y + 1.16}]]
+    set bus(OTA_TAP) [list [expr {$gate_y + 1.51}] [expr {$gate_y + 1.91}]]
+    set cascode_y    [expr {$gate_y + 2.21}]
+    set bus(IBIAS)   [list [expr {$gate_y + 2.16}] [expr {$cascode_y + 0.28}]]
+    set cascode_diff [list [expr {$cascode_y + 0.44}] [expr {$cascode_y + 0.44 + $cascode_w}]]
 
-    # Left-side verticals and the right-side columns
-    set ibias_x     {4.20 4.60}
-    set gate_x      {5.20 5.60}
-    set dac_x       {53.60 54.00}
-    set vss_x       {55.50 56.50}
+    # Met2 output buses above the cascode row
+    set top [lindex $cascode_diff 1]
+    set bus(IB_DAC)         [list [expr {$top + 0.86}] [expr {$top + 1.26}]]
+    set bus(BOTTOM_GATE,m2) [list [expr {$top + 1.66}] [expr {$top + 2.06}]]
+    set bus(IB_OTA)         [list [expr {$top + 2.46}] [expr {$top + 2.86}]]
+
+    # Columns, with the IBIAS and gate verticals between R1 and the array
+    set ibias_x  {4.20 4.60}
+    set gate_x   {5.20 5.60}
+    set array_x  6.2
+    set pitch    [expr {max($bottom_l, $cascode_l) + 1.6}]
+    set array_right [expr {$array_x + [llength $columns] * $pitch}]
+    set dac_x    [list [expr {$array_right + 0.6}] [expr {$array_right + 1.0}]]
+
+    # C1 above the array, VSS brought up to its bottom plate on the right
+    set c1_x     [expr {$array_x + 1.8}]
+    set c1_y     [expr {[lindex $bus(IB_OTA) 1] + 2.2}]
+    set c1_right [expr {$c1_x + $c1_w + 1.86}]
+    set c1_mid   [expr {$c1_y + $c1_l / 2.0 + 0.2}]
+    set vss_left [expr {max([lindex $dac_x 1] + 1.5, $c1_right + 1.0)}]
+    set vss_x    [list $vss_left [expr {$vss_left + 1.0}]]
+
+    # R1 on the left, its lower end on IBIAS and its upper end on the gate line
+    set r1_low   [expr {1.6 + 0.595}]
+    set r1_high  [expr {$r1_low + $r1_l + 2.0}]
+    set r1_top   [expr {1.6 - 0.265 + $r1_l + 5.82}]
+    set gate_top [expr {max($r1_high + 1.35, $c1_mid + 1.0)}]
+
+    set width  [expr {ceil(([lindex $vss_x 1] + 1.0) * 2 - 1e-6) / 2.0}]
+    set height [expr {ceil(max($r1_top + 2.8, $c1_y + $c1_l + 4.0) * 2 - 1e-6) / 2.0}]
 
     cell_begin bias_rx
 
-    # ========================================================================
+    # ------------------------------------------------------------------------
     # Rails and substrate tie
-    # ========================================================================
+    # ------------------------------------------------------------------------
 
     rect metal1 0 0 $width 2
     rect metal1 0 [expr {$height - 2}] $width $height
@@ -96,76 +129,83 @@ proc bias_rx::draw {} {
     rect locali 4.1 0.75 [expr {$width - 0.6}] 1.25
     rect viali 4.3 0.83 [expr {$width - 0.8}] 1.17
 
-    # ========================================================================
+    # ------------------------------------------------------------------------
     # Unit array
-    # ========================================================================
+    # ------------------------------------------------------------------------
 
+    lassign $bottom_diff bottom1 bottom2
+    lassign $cascode_diff cascode1 cascode2
     set index 0
     foreach kind $columns {
-        set center [expr {$array_x + $pitch * $index + $pitch / 2.0}]
-        set left2  [expr {$center - 1.29}]
-        set left1  [expr {$center - 0.79}]
+        set center [expr {$array_x + $pitch * ($index + 0.5)}]
         if {$kind eq "D"} {
-            gen dummy_bot D${index}B $left2 [expr {$bottom_y - 0.31}]
-            gen dummy_top D${index}T $left1 [expr {$cascode_y + 0.31}]
+            lassign [unit D${index}B $size(bottom) $center [expr {$bottom_y - 0.31}] bottom] s1 s2
+            lassign [unit D${index}T $size(cascode) $center [expr {$cascode_y + 0.31}] top] c1 c2
 
             # Bottom dummy shorted onto the rail
-            rect metal1 [expr {$center - 1.26}] 1.5 [expr {$center + 1.26}] 3.13
+            rect metal1 [expr {$s1 - 0.115}] 1.5 [expr {$s2 + 0.115}] $bottom1
 
             # Top dummy shorted at its gate, then down to the rail on met2
-            rect metal1 [expr {$center - 0.76}] 13.94 [expr {$center + 0.76}] 14.33
-            via via1 [expr {$center - 0.3}] 13.97 [expr {$center + 0.3}] 14.30
-            rect metal2 [expr {$center - 0.3}] 1.3 [expr {$center + 0.3}] 14.30
+            rect metal1 [expr {$c1 - 0.115}] $cascode2 [expr {$c2 + 0.115}] [expr {$cascode2 + 0.39}]
+            via via1 [expr {$center - 0.3}] [expr {$cascode2 + 0.03}] [expr {$center + 0.3}] [expr {$cascode2 + 0.36}]
+            rect metal2 [expr {$center - 0.3}] 1.3 [expr {$center + 0.3}] [expr {$cascode2 + 0.36}]
             via via1 [expr {$center - 0.3}] 1.3 [expr {$center + 0.3}] 1.9
-        } else {
-            gen bottom M${index}B $left2 $bottom_y
-            gen cascode M${index}T $left1 $cascode_y
-
-            # Bottom source onto the rail
-            rect metal1 [expr {$center + 1.03}] 1.5 [expr {$center + 1.26}] 3.13
-
-            # Bottom drain up to the cascode source
-            via via1 [expr {$center - 1.305}] 5.0 [expr {$center - 0.985}] 5.6
-            via via1 [expr {$center - 0.805}] 11.5 [expr {$center - 0.485}] 12.1
-            rect metal2 [expr {$center - 1.305}] 5.0 [expr {$center - 0.485}] 12.1
-
-            # Tap joined to its group
-            set tap [dict get $tap_net $kind]
-            if {$kind ne "X"} {
-                lassign $bus($tap) y1 y2
-                via via1 [expr {$center - 1.1}] [expr {$y1 + 0.04}] [expr {$center - 0.7}] [expr {$y2 - 0.04}]
-                lappend bus_span($tap) [expr {$center - 1.305}] [expr {$center - 0.485}]
-            }
-
-            # Cascode drain up to its output bus
-            set net [dict get $unit_net $kind]
-            set key [expr {$net eq "BOTTOM_GATE" ? "BOTTOM_GATE,m2" : $net}]
-            lassign $bus($key) y1 y2
-            rect metal1 [expr {$center + 0.53}] 13.9 [expr {$center + 0.76}] $y2
-            via via1 [expr {$center + 0.485}] [expr {$y1 + 0.04}] [expr {$center + 0.805}] [expr {$y2 - 0.04}]
-            lappend bus_span($key) [expr {$center + 0.485}] [expr {$center + 0.805}]
-            lappend gate_span [expr {$center - 0.98}] [expr {$center + 0.98}]
+            incr index
+            continue
         }
+        lassign [unit M${index}B $size(bottom) $center $bottom_y top] drain source
+        lassign [unit M${index}T $size(cascode) $center $cascode_y bottom] tap output
+
+        # Bottom source onto the rail
+        rect metal1 [expr {$source - 0.115}] 1.5 [expr {$source + 0.115}] $bottom1
+
+        # Bottom drain up to the cascode source
+        set low [expr {($bottom1 + $bottom2) / 2.0}]
+        set high [expr {($cascode1 + $cascode2) / 2.0}]
+        via via1 [expr {$drain - 0.16}] [expr {$low - 0.3}] [expr {$drain + 0.16}] [expr {$low + 0.3}]
+        via via1 [expr {$tap - 0.16}] [expr {$high - 0.3}] [expr {$tap + 0.16}] [expr {$high + 0.3}]
+        set link [span [list [expr {$drain - 0.16}] [expr {$drain + 0.16}] [expr {$tap - 0.16}] [expr {$tap + 0.16}]]]
+        rect metal2 [lindex $link 0] [expr {$low - 0.3}] [lindex $link 1] [expr {$high + 0.3}]
+
+        # Tap joined to its group
+        set net [dict get $tap_net $kind]
+        if {$kind ne "X"} {
+            lassign $bus($net) y1 y2
+            set middle [expr {([lindex $link 0] + [lindex $link 1]) / 2.0}]
+            via via1 [expr {$middle - 0.2}] [expr {$y1 + 0.04}] [expr {$middle + 0.2}] [expr {$y2 - 0.04}]
+            lappend bus_span($net) {*}$link
+        }
+
+        # Cascode drain up to its output bus
+        set net [dict get $unit_net $kind]
+        set key [expr {$net eq "BOTTOM_GATE" ? "BOTTOM_GATE,m2" : $net}]
+        lassign $bus($key) y1 y2
+        rect metal1 [expr {$output - 0.115}] [expr {$cascode2 - 0.04}] [expr {$output + 0.115}] $y2
+        via via1 [expr {$output - 0.16}] [expr {$y1 + 0.04}] [expr {$output + 0.16}] [expr {$y2 - 0.04}]
+        lappend bus_span($key) [expr {$output - 0.16}] [expr {$output + 0.16}]
+        lappend bottom_gate [expr {$center - $bottom_l / 2.0 + 0.02}] [expr {$center + $bottom_l / 2.0 - 0.02}]
+        lappend cascode_gate [expr {$center - $cascode_l / 2.0 + 0.02}] [expr {$center + $cascode_l / 2.0 - 0.02}]
         incr index
     }
 
-    # ========================================================================
+    # ------------------------------------------------------------------------
     # Buses
-    # ========================================================================
+    # ------------------------------------------------------------------------
 
-    foreach tap {IN_TAP OTA_TAP} {
-        lassign [span $bus_span($tap)] x1 x2
-        lassign $bus($tap) y1 y2
+    foreach net {IN_TAP OTA_TAP} {
+        lassign [span $bus_span($net)] x1 x2
+        lassign $bus($net) y1 y2
         rect metal1 $x1 $y1 $x2 $y2
     }
 
     # Gate lines run out to the left-side verticals
-    lassign [span $gate_span] x1 x2
+    lassign [span $bottom_gate] x1 x2
     lassign $bus(BOTTOM_GATE,m1) y1 y2
     rect metal1 [expr {[lindex $gate_x 0] - 0.05}] $y1 $x2 $y2
     via via1 [expr {[lindex $gate_x 0] - 0.05}] [expr {$y1 + 0.04}] [expr {[lindex $gate_x 1] + 0.05}] [expr {$y2 - 0.04}]
+    lassign [span $cascode_gate] x1 x2
     lassign $bus(IBIAS) y1 y2
-    rect metal1 [expr {[lindex $ibias_x 0] - 0.05}] $y1 [expr {$x2 - 0.5}] $y2
+    rect metal1 [expr {[lindex $ibias_x 0] - 0.05}] $y1 $x2 $y2
     via via1 [expr {[lindex $ibias_x 0] - 0.05}] $y1 [expr {[lindex $ibias_x 1] + 0.05}] $y2
 
     # Output buses on met2
@@ -179,46 +219,53 @@ proc bias_rx::draw {} {
     lassign $bus(IB_OTA) y1 y2
     rect metal2 $x1 $y1 $width $y2
 
-    # ========================================================================
+    # ------------------------------------------------------------------------
     # R1 and C1
-    # ========================================================================
+    # ------------------------------------------------------------------------
 
-    # The ring's lower side lies in the VSS rail; the lower end is IBIAS
-    lassign $size(R1) model rwidth rlength
-    device $model R1 0.8 1.6 [list w $rwidth l $rlength guard 1]
+    # The ring's lower side lies in the VSS rail
+    device [lindex $size(R1) 0] R1 0.8 1.6 [list w $r1_w l $r1_l guard 1]
     rect locali 0.715 1.45 3.425 1.75
     rect viali 1.1 1.515 2.9 1.685
-    via via1 1.6 2.5 2.5 3.0
-    rect metal2 1.6 2.45 [lindex $ibias_x 1] 3.05
-    via via1 1.6 87.0 2.5 87.5
-    rect metal2 1.6 86.95 [lindex $gate_x 1] 87.55
+    via via1 1.6 [expr {$r1_low + 0.3}] 2.5 [expr {$r1_low + 0.8}]
+    rect metal2 1.6 [expr {$r1_low + 0.25}] [lindex $ibias_x 1] [expr {$r1_low + 0.85}]
+    via via1 1.6 [expr {$r1_high + 0.8}] 2.5 [expr {$r1_high + 1.3}]
+    rect metal2 1.6 [expr {$r1_high + 0.75}] [lindex $gate_x 1] [expr {$r1_high + 1.35}]
 
     # Bottom plate on VSS, so that it shields the gate line from the routing
     # below and from the substrate
-    lassign $size(C1) model cwidth clength
-    device $model C1 8.0 19.0 [list w $cwidth l $clength wmax 0 lmax 0]
-    rect metal4 5.0 34.4 8.6 35.2
-    rect metal3 5.0 34.3 5.8 36.6
-    via via3 5.2 34.6 5.6 35.0
-    via via2 5.2 35.7 5.6 36.1
-    via via2 40.7 25.1 41.1 25.9
-    rect metal2 40.7 25.0 [lindex $vss_x 1] 26.0
-    via via1 [expr {[lindex $vss_x 0] + 0.1}] 25.1 [expr {[lindex $vss_x 1] - 0.1}] 25.9
-    rect metal1 [lindex $vss_x 0] 0 [lindex $vss_x 1] 26.05
+    device [lindex $size(C1) 0] C1 $c1_x $c1_y [list w $c1_w l $c1_l wmax 0 lmax 0]
+    rect metal4 5.0 [expr {$c1_mid - 0.8}] [expr {$c1_x + 0.6}] $c1_mid
+    rect metal3 5.0 [expr {$c1_mid - 0.9}] 5.8 [expr {$c1_mid + 1.4}]
+    via via3 5.2 [expr {$c1_mid - 0.6}] 5.6 [expr {$c1_mid - 0.2}]
+    via via2 5.2 [expr {$c1_mid + 0.5}] 5.6 [expr {$c1_mid + 0.9}]
+    set plate [expr {$c1_right - 1.16}]
+    set vss_y [expr {$c1_y + 6.5}]
+    via via2 $plate [expr {$vss_y - 0.4}] [expr {$plate + 0.4}] [expr {$vss_y + 0.4}]
+    rect metal2 $plate [expr {$vss_y - 0.5}] [lindex $vss_x 1] [expr {$vss_y + 0.5}]
+    via via1 [expr {[lindex $vss_x 0] + 0.1}] [expr {$vss_y - 0.4}] [expr {[lindex $vss_x 1] - 0.1}] [expr {$vss_y + 0.4}]
+    rect metal1 [lindex $vss_x 0] 0 [lindex $vss_x 1] [expr {$vss_y + 0.55}]
 
-    # ========================================================================
+    # ------------------------------------------------------------------------
     # Verticals and ports
-    # ========================================================================
+    # ------------------------------------------------------------------------
 
     rect metal2 [lindex $ibias_x 0] 0 [lindex $ibias_x 1] [lindex $bus(IBIAS) 1]
-    rect metal2 [lindex $gate_x 0] [lindex $bus(BOTTOM_GATE,m1) 0] [lindex $gate_x 1] 87.55
+    rect metal2 [lindex $gate_x 0] [lindex $bus(BOTTOM_GATE,m1) 0] [lindex $gate_x 1] $gate_top
     rect metal2 [lindex $dac_x 0] 0 [lindex $dac_x 1] [lindex $bus(IB_DAC) 1]
 
-    pin VDD    metal1 0 [expr {$height - 2}] $width $height 1
-    pin VSS    metal1 0 0 $width 2 2
-    pin IBIAS  metal2 3.9 0 4.9 1.2 3
-    pin IB_OTA metal2 [expr {$width - 1.2}] 16.0 $width 17.2 4
-    pin IB_DAC metal2 53.3 0 54.3 1.2 5
+    lassign $bus(IB_OTA) y1 y2
+    set ports [list \
+        VDD    metal1 [list 0 [expr {$height - 2}] $width $height] \
+        VSS    metal1 [list 0 0 $width 2] \
+        IBIAS  metal2 [list 3.9 0 4.9 1.2] \
+        IB_OTA metal2 [list [expr {$width - 1.2}] [expr {$y1 - 0.4}] $width [expr {$y2 + 0.4}]] \
+        IB_DAC metal2 [list [expr {[lindex $dac_x 0] - 0.3}] 0 [expr {[lindex $dac_x 1] + 0.3}] 1.2]]
+    set index 0
+    foreach {name layer box} $ports {
+        set box [lmap value $box {expr {round($value * 200) / 200.0}}]
+        pin $name $layer {*}$box [incr index]
+    }
 
     cell_size bias_rx $width $height
     cell_end bias_rx

@@ -188,8 +188,8 @@ proc tia_ota::draw {} {
 
     # Outline rounded up to 0.5 um for the core floorplan
     set cell_width [expr {max([lindex $vdd_x 1] + 1.5, [lindex $ring 2] + 2.0, $load_right + 1.0)}]
-    set cell_width [expr {ceil($cell_width * 2) / 2.0}]
-    set cell_height [expr {ceil(($array_y + $rows * $row_pitch + 2.5) * 2) / 2.0}]
+    set cell_width [expr {ceil($cell_width * 2 - 1e-6) / 2.0}]
+    set cell_height [expr {ceil(($array_y + $rows * $row_pitch + 2.5) * 2 - 1e-6) / 2.0}]
 
     # Each finger must hold the buses that cross it
     foreach {name finger least} [list M5 $m5_finger 1.6 M3 $load_finger 3.0 \
