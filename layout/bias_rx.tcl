@@ -145,8 +145,11 @@ proc bias_rx::draw {} {
             # Bottom dummy shorted onto the rail
             rect metal1 [expr {$s1 - 0.115}] 1.5 [expr {$s2 + 0.115}] $bottom1
 
-            # Top dummy shorted at its gate, then down to the rail on met2
+            # Top dummy shorted at its gate, then down to the rail on met2.
+            # Its gate also ties the tap strip above the cascode row.
             rect metal1 [expr {$c1 - 0.115}] $cascode2 [expr {$c2 + 0.115}] [expr {$cascode2 + 0.39}]
+            rect locali [expr {$center - $cascode_l / 2.0}] [expr {$cascode2 + 0.19}] \
+                [expr {$center + $cascode_l / 2.0}] [expr {$cascode2 + 0.95}]
             via via1 [expr {$center - 0.3}] [expr {$cascode2 + 0.03}] [expr {$center + 0.3}] [expr {$cascode2 + 0.36}]
             rect metal2 [expr {$center - 0.3}] 1.3 [expr {$center + 0.3}] [expr {$cascode2 + 0.36}]
             via via1 [expr {$center - 0.3}] 1.3 [expr {$center + 0.3}] 1.9
@@ -187,6 +190,12 @@ proc bias_rx::draw {} {
         lappend cascode_gate [expr {$center - $cascode_l / 2.0 + 0.02}] [expr {$center + $cascode_l / 2.0 - 0.02}]
         incr index
     }
+
+    # Substrate tap above the cascode row, for latch-up spacing
+    set tap_y [expr {$cascode2 + 0.6}]
+    rect psd [expr {$array_x + 0.3}] $tap_y [expr {$array_right - 0.3}] [expr {$tap_y + 0.3}]
+    rect locali [expr {$array_x + 0.3}] [expr {$tap_y - 0.05}] [expr {$array_right - 0.3}] [expr {$tap_y + 0.35}]
+    rect psc [expr {$array_x + 0.5}] $tap_y [expr {$array_right - 0.5}] [expr {$tap_y + 0.3}]
 
     # ------------------------------------------------------------------------
     # Buses
