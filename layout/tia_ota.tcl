@@ -11,9 +11,8 @@ namespace eval tia_ota {}
 # ============================================================================
 # W and fingers are per copy. MB, MT and M6 share one unit, so their W, L and
 # fingers must stay equal. The pair and the loads are drawn as two pieces
-# each, so their fingers must be even. Narrow fingers keep every diffusion
-# within 15 um of a tap (LU.2, LU.3): NMOS fingers up to about 12 um, pair
-# fingers up to about 10 um.
+# each, so their fingers must be even. The pair's fingers must stay under
+# about 10 um, so that every diffusion lies within 15 um of the ring (LU.3).
 #   device  model              W      L      fingers  copies  reason
 set tia_ota::sizes {
     MB      pfet_01v8_lvt      80     4      4        1       "unit diode, 10 uA"
@@ -115,7 +114,7 @@ proc tia_ota::draw {} {
     set m5_x 4.0
     set m5_finger [expr {double($width) / $fingers}]
     set m5_right [expr {$m5_x + [mos_width $model $length $fingers]}]
-    set m5_top [expr {2.9 + 0.13 + $m5_finger + 0.7}]
+    set m5_top [expr {2.9 + 0.13 + $m5_finger + 1.2}]
 
     lassign $size(RZ) model width length
     set rz_left [expr {$m5_right + 1.9}]
@@ -138,7 +137,7 @@ proc tia_ota::draw {} {
     set load_step [expr {[mos_width $model $length $load_fingers] + 0.6}]
     set load_x [expr {$zero_left + 5.7}]
     set load_right [expr {$load_x + 6 * $load_step - 0.6}]
-    set load_top [expr {2.9 + 0.13 + $load_finger + 0.7}]
+    set load_top [expr {2.9 + 0.13 + $load_finger + 1.2}]
 
     # Channel tracks above the bottom tier, on met1
     set tier_top [expr {max($rz_top, $m5_top, $load_top)}]
@@ -242,6 +241,13 @@ proc tia_ota::draw {} {
     rect metal2 $m5_gate $p1 [expr {$m5_gate + 0.4}] [lindex $low_track 1]
     via via1 $m5_gate [expr {[lindex $low_track 0] + 0.1}] [expr {$m5_gate + 0.4}] [expr {[lindex $low_track 1] - 0.1}]
 
+    # Substrate tap above M5 for latch-up spacing, on li down to the rail
+    set tap_y [expr {$d2 + 0.7}]
+    rect psd [expr {$m5_x + 0.2}] $tap_y [expr {$m5_right - 0.2}] [expr {$tap_y + 0.3}]
+    rect psc [expr {$m5_x + 0.4}] $tap_y [expr {$m5_right - 0.4}] [expr {$tap_y + 0.3}]
+    rect locali 3.0 [expr {$tap_y - 0.05}] [expr {$m5_right - 0.2}] [expr {$tap_y + 0.35}]
+    rect locali 3.0 0.75 3.4 [expr {$tap_y + 0.35}]
+
     # ------------------------------------------------------------------------
     # RZ, nulling resistor, ring in the VSS rail, TRIM_B at the upper end
     # ------------------------------------------------------------------------
@@ -291,6 +297,15 @@ proc tia_ota::draw {} {
         incr index
     }
     lassign [span $gate_span] x1 x2
+
+    # Substrate tap above the loads, tied through the dummies' strips
+    set tap_y [expr {$load_diff + $load_finger + 0.7}]
+    rect psd [expr {$load_x + 0.2}] $tap_y [expr {$load_right - 0.2}] [expr {$tap_y + 0.3}]
+    rect psc [expr {$load_x + 0.4}] $tap_y [expr {$load_right - 0.4}] [expr {$tap_y + 0.3}]
+    rect locali [expr {$load_x + 0.06}] [expr {$tap_y - 0.05}] [expr {$load_right - 0.06}] [expr {$tap_y + 0.35}]
+    foreach x [list [expr {$load_x + 0.145}] [expr {$load_right - 0.145}]] {
+        rect locali [expr {$x - 0.085}] [expr {$load_diff + $load_finger - 0.1}] [expr {$x + 0.085}] $tap_y
+    }
     rect metal1 [lindex $trim_a_x 0] $p1 $x2 [expr {$p2 + 0.18}]
     via via1 [lindex $trim_a_x 0] [expr {$p1 + 0.04}] [lindex $trim_a_x 1] [expr {$p2 + 0.14}]
     lassign [span $drains(M3)] x1 x2
