@@ -190,6 +190,13 @@ proc tia_ota::draw {} {
     set cell_width [expr {ceil($cell_width * 2 - 1e-6) / 2.0}]
     set cell_height [expr {ceil(($array_y + $rows * $row_pitch + 2.5) * 2 - 1e-6) / 2.0}]
 
+    # Matched devices are drawn from one entry, so their entries must agree
+    foreach {first second} {M1 M2 M3 M4 MB MT MB M6} {
+        if {[lrange $size($first) 0 3] ne [lrange $size($second) 0 3]} {
+            error "$second must have the model, W, L and fingers of $first"
+        }
+    }
+
     # Each finger must hold the buses that cross it
     foreach {name finger least} [list M5 $m5_finger 1.6 M3 $load_finger 3.0 \
                                      M1 $pair_finger 4.1 MB $unit_finger 4.5] {
