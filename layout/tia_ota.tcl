@@ -83,6 +83,12 @@ proc tia_ota::strip_via {x bus} {
     via via1 [expr {$x - 0.16}] [expr {$y1 + 0.1}] [expr {$x + 0.16}] [expr {$y2 - 0.1}]
 }
 
+# Via from met1 to met2 across x1 x2 inside a horizontal track
+proc tia_ota::cross {x1 x2 track} {
+    lassign $track y1 y2
+    via via1 $x1 [expr {$y1 + 0.1}] $x2 [expr {$y2 - 0.1}]
+}
+
 proc tia_ota::span {values} {
     set sorted [lsort -real $values]
     return [list [lindex $sorted 0] [lindex $sorted end]]
@@ -239,14 +245,14 @@ proc tia_ota::draw {} {
     }
     lassign $out_bus y1 y2
     rect metal2 [lindex $out_x 0] $y1 [lindex [dict get $m5 strips] end-1] $y2
-    via via1 [expr {[lindex $out_x 0] + 0.1}] [expr {$y1 + 0.1}] [expr {[lindex $out_x 1] - 0.1}] [expr {$y2 - 0.1}]
+    cross [expr {[lindex $out_x 0] + 0.1}] [expr {[lindex $out_x 1] - 0.1}] $out_bus
     lassign [dict get $m5 pad] p1 p2
     lassign [dict get $m5 poly] x1 x2
     rect metal1 $x1 $p1 $x2 [expr {$p2 + 0.18}]
     set m5_gate [expr {$m5_right - 1.6}]
     via via1 $m5_gate [expr {$p1 + 0.04}] [expr {$m5_gate + 0.4}] [expr {$p2 + 0.14}]
     rect metal2 $m5_gate $p1 [expr {$m5_gate + 0.4}] [lindex $low_track 1]
-    via via1 $m5_gate [expr {[lindex $low_track 0] + 0.1}] [expr {$m5_gate + 0.4}] [expr {[lindex $low_track 1] - 0.1}]
+    cross $m5_gate [expr {$m5_gate + 0.4}] $low_track
 
     # Substrate tap above M5 for latch-up spacing, on li down to the rail
     set tap_y [expr {$d2 + 0.7}]
@@ -303,7 +309,18 @@ proc tia_ota::draw {} {
         }
         incr index
     }
+
+    # Shared gate on TRIM_A, drain buses
     lassign [span $gate_span] x1 x2
+    rect metal1 [lindex $trim_a_x 0] $p1 $x2 [expr {$p2 + 0.18}]
+    via via1 [lindex $trim_a_x 0] [expr {$p1 + 0.04}] [lindex $trim_a_x 1] [expr {$p2 + 0.14}]
+    lassign [span $drains(M3)] x1 x2
+    rect metal2 [lindex $trim_a_x 0] [lindex $trim_a_bus 0] [expr {$x2 + 0.16}] [lindex $trim_a_bus 1]
+    lassign [span $drains(M4)] x1 x2
+    set load_trim_b [expr {$x1 - 0.2}]
+    rect metal2 $load_trim_b [lindex $trim_b_bus 0] [expr {$x2 + 0.16}] [lindex $trim_b_bus 1]
+    rect metal2 $load_trim_b [lindex $trim_b_bus 0] [expr {$load_trim_b + 0.4}] [lindex $low_track 1]
+    cross $load_trim_b [expr {$load_trim_b + 0.4}] $low_track
 
     # Substrate tap above the loads, tied through the dummies' strips
     set tap_y [expr {$load_diff + $load_finger + 0.7}]
@@ -313,21 +330,12 @@ proc tia_ota::draw {} {
     foreach x [list [expr {$load_x + 0.145}] [expr {$load_right - 0.145}]] {
         rect locali [expr {$x - 0.085}] [expr {$load_diff + $load_finger - 0.1}] [expr {$x + 0.085}] $tap_y
     }
-    rect metal1 [lindex $trim_a_x 0] $p1 $x2 [expr {$p2 + 0.18}]
-    via via1 [lindex $trim_a_x 0] [expr {$p1 + 0.04}] [lindex $trim_a_x 1] [expr {$p2 + 0.14}]
-    lassign [span $drains(M3)] x1 x2
-    rect metal2 [lindex $trim_a_x 0] [lindex $trim_a_bus 0] [expr {$x2 + 0.16}] [lindex $trim_a_bus 1]
-    lassign [span $drains(M4)] x1 x2
-    set load_trim_b [expr {$x1 - 0.2}]
-    rect metal2 $load_trim_b [lindex $trim_b_bus 0] [expr {$x2 + 0.16}] [lindex $trim_b_bus 1]
-    rect metal2 $load_trim_b [lindex $trim_b_bus 0] [expr {$load_trim_b + 0.4}] [lindex $low_track 1]
-    via via1 $load_trim_b [expr {[lindex $low_track 0] + 0.1}] [expr {$load_trim_b + 0.4}] [expr {[lindex $low_track 1] - 0.1}]
 
     # TRIM_A and TRIM_B down to their ports
     rect metal2 [lindex $trim_a_x 0] 0 [lindex $trim_a_x 1] [lindex $high_track 1]
-    via via1 [lindex $trim_a_x 0] [expr {[lindex $high_track 0] + 0.1}] [lindex $trim_a_x 1] [expr {[lindex $high_track 1] - 0.1}]
+    cross [lindex $trim_a_x 0] [lindex $trim_a_x 1] $high_track
     rect metal2 [lindex $trim_b_x 0] 0 [lindex $trim_b_x 1] [lindex $low_track 1]
-    via via1 [lindex $trim_b_x 0] [expr {[lindex $low_track 0] + 0.1}] [lindex $trim_b_x 1] [expr {[lindex $low_track 1] - 0.1}]
+    cross [lindex $trim_b_x 0] [lindex $trim_b_x 1] $low_track
 
     # ------------------------------------------------------------------------
     # M1 and M2, input pair, cross-quad in its own n-well on TAIL
@@ -396,13 +404,13 @@ proc tia_ota::draw {} {
     foreach row {upper lower} {
         lassign $bus($row,TAIL) y1 y2
         rect metal2 [expr {$dummy_left + 0.1}] $y1 [expr {$dummy_right + $dummy_width - 0.1}] $y2
-        via via1 [lindex $tail_jumper 0] [expr {$y1 + 0.1}] [lindex $tail_jumper 1] [expr {$y2 - 0.1}]
+        cross {*}$tail_jumper $bus($row,TAIL)
         foreach net {TRIM_A TRIM_B} {
             set jumper [expr {$net eq "TRIM_A" ? $trim_a_jumper : $trim_b_jumper}]
             lassign [span [concat $bus_span($row,$net) $jumper]] x1 x2
             lassign $bus($row,$net) y1 y2
             rect metal2 [expr {$x1 - 0.16}] $y1 [expr {$x2 + 0.16}] $y2
-            via via1 [lindex $jumper 0] [expr {$y1 + 0.1}] [lindex $jumper 1] [expr {$y2 - 0.1}]
+            cross {*}$jumper $bus($row,$net)
         }
     }
     rect metal1 [lindex $tail_jumper 0] [lindex $bus(lower,TAIL) 0] [lindex $tail_jumper 1] [lindex $tail_track 1]
@@ -439,11 +447,11 @@ proc tia_ota::draw {} {
     # Pair outputs down to the channel tracks
     lassign [span $bus_span(lower,TRIM_A)] x1 x2
     rect metal2 [expr {$x2 - 0.2}] [lindex $high_track 0] [expr {$x2 + 0.2}] [lindex $bus(lower,TRIM_A) 1]
-    via via1 [expr {$x2 - 0.2}] [expr {[lindex $high_track 0] + 0.1}] [expr {$x2 + 0.2}] [expr {[lindex $high_track 1] - 0.1}]
+    cross [expr {$x2 - 0.2}] [expr {$x2 + 0.2}] $high_track
     rect metal1 [lindex $trim_a_x 0] [lindex $high_track 0] [expr {$x2 + 0.2}] [lindex $high_track 1]
     lassign [span $bus_span(lower,TRIM_B)] x1 x2
     rect metal2 [expr {$x1 - 0.2}] [lindex $low_track 0] [expr {$x1 + 0.2}] [lindex $bus(lower,TRIM_B) 1]
-    via via1 [expr {$x1 - 0.2}] [expr {[lindex $low_track 0] + 0.1}] [expr {$x1 + 0.2}] [expr {[lindex $low_track 1] - 0.1}]
+    cross [expr {$x1 - 0.2}] [expr {$x1 + 0.2}] $low_track
     rect metal1 $m5_gate [lindex $low_track 0] [expr {$load_trim_b + 0.4}] [lindex $low_track 1]
 
     # Guard ring on TAIL and the well
@@ -579,7 +587,7 @@ proc tia_ota::draw {} {
                 set ib_pin [list 0 [expr {$y1 - 0.2}] 1.2 [expr {$y2 + 0.2}]]
             }
             rect metal2 $x1 $y1 $x2 $y2
-            via via1 [expr {[lindex $spine 0] + 0.1}] [expr {$y1 + 0.1}] [expr {[lindex $spine 1] - 0.1}] [expr {$y2 - 0.1}]
+            cross [expr {[lindex $spine 0] + 0.1}] [expr {[lindex $spine 1] - 0.1}] $row_bus($net)
             lappend spine_y($net) $y1 $y2
         }
         unset -nocomplain drains
@@ -604,8 +612,8 @@ proc tia_ota::draw {} {
     # TAIL from its spine across to the pair
     lassign $tail_track y1 y2
     rect metal2 [lindex $tail_x 0] $y1 [lindex $tail_jumper 1] $y2
-    via via1 [expr {[lindex $tail_x 0] + 0.1}] [expr {$y1 + 0.1}] [expr {[lindex $tail_x 1] - 0.1}] [expr {$y2 - 0.1}]
-    via via1 [lindex $tail_jumper 0] [expr {$y1 + 0.1}] [lindex $tail_jumper 1] [expr {$y2 - 0.1}]
+    cross [expr {[lindex $tail_x 0] + 0.1}] [expr {[lindex $tail_x 1] - 0.1}] $tail_track
+    cross {*}$tail_jumper $tail_track
 
     # ------------------------------------------------------------------------
     # Ports
