@@ -46,7 +46,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LEAVES  := bias_rx tia_ota fb_net
 MAGIC    = magic -dnull -noconsole -rcfile $(MAGICRC)
 
-layout: build/gds/tia_core.gds
+layout: build/gds/tia_core.gds $(LEAVES:%=build/gds/%.gds)
 
 # A leaf on its own, while drawing it
 build/gds/%.gds: layout/%.tcl layout/common.tcl
@@ -55,7 +55,8 @@ build/gds/%.gds: layout/%.tcl layout/common.tcl
 	echo 'source layout/$*.tcl; quit -noprompt' | $(MAGIC) > build/layout/$*.log 2>&1
 	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
 
-# The core draws its three leaves again in one session
+# The core draws its three leaves again in a session of its own, and writes
+# only its own GDS
 build/gds/tia_core.gds: layout/tia_core.tcl layout/common.tcl $(LEAVES:%=layout/%.tcl)
 	@mkdir -p build/gds build/layout
 	@rm -f $@

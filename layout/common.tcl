@@ -9,6 +9,10 @@ set project_root [file dirname $layout_root]
 set build_gds [file join $project_root build gds]
 file mkdir $build_gds
 
+if {![info exists write_gds]} {
+    set write_gds 1
+}
+
 snap internal
 drc off
 
@@ -26,12 +30,16 @@ proc cell_begin {name} {
 }
 
 # Writes the GDS into build/gds; the cell stays in memory under its own name
-# for the level above
+# for the level above. Magic drops the resistor marker (rpm) of a generated
+# resistor from every GDS written after the first one in a session, so the
+# core session sets write_gds to 0 and writes only tia_core.
 proc cell_end {name} {
-    global build_gds
+    global build_gds write_gds
     load $name -silent
     select top cell
-    gds write [file join $build_gds $name.gds]
+    if {$write_gds} {
+        gds write [file join $build_gds $name.gds]
+    }
 }
 
 # ============================================================================

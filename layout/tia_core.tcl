@@ -3,10 +3,12 @@
 # ----------------------------------------------------------------------------
 
 set layout_dir [file dirname [file normalize [info script]]]
+set write_gds 0
 source [file join $layout_dir common.tcl]
 foreach leaf {bias_rx tia_ota fb_net} {
     source [file join $layout_dir $leaf.tcl]
 }
+set write_gds 1
 
 # ============================================================================
 # Floorplan
