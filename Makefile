@@ -5,7 +5,7 @@
 XSCHEMRC  ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS   := $(patsubst cells/%.sch,build/netlist/%.spice,$(SCHEMATICS))
-GENERATED  := bias_rx tia_ota trim_dac
+GENERATED  := bias_rx trim_dac
 CONFIG     := signoff/tia.toml
 
 .PHONY: all netlists schematics layout sim test signoff crossings plots clean
@@ -34,7 +34,7 @@ TYPED_OUT  := $(patsubst %,build/schematics/%.sch,$(GENERATED))
 
 schematics: $(TYPED_OUT)
 
-# One run of the script writes all three
+# One run of the script writes both
 $(TYPED_OUT) &: cells/leaves.tcl
 	tclsh cells/leaves.tcl build/schematics
 

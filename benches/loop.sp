@@ -1,6 +1,6 @@
 nildrop-tia loop testbench
 * ----------------------------------------------------------------------------
-* loop.sp : loop gain and phase margin, broken at OTA_OUT
+* loop.sp : loop gain and phase margin at three input levels
 * ----------------------------------------------------------------------------
 
 .include benches/fixture.spice
@@ -10,8 +10,10 @@ nildrop-tia loop testbench
 * ============================================================================
 * Middlebrook double injection: a series voltage and a shunt current at the
 * break, one AC run each. The probe sits between the OTA output (a) and the
-* feedback network (b), so the loading of both sides stays in the loop.
-.subckt tia_probed IN OUT VSSL VDDS GREF params: range=1
+* feedback network (b), so the loading of both sides stays in the loop. The
+* photocurrent sets the operating point, because the second-stage current
+* and the force gate resistance both move with the output level.
+.subckt tia_probed IN OUT VSSL VDDS GREF params: range=1 photo=0
 xbias    VDDS VSSL ibias ib_ota ib_dac                   bias_rx
 xota     VDDS VSSL vref IN a ib_ota trim_a trim_b         tia_ota
 xfb      VDDS VSSL IN b OUT fhi flo shi slo              fb_net
@@ -20,6 +22,7 @@ xsrc     ibias vref fhi flo shi slo trim4 trim3 trim2 trim1 trim0 VSSL VDDS GREF
 +        tia_sources range={range} code=16 shift=0
 vinj     b        a        dc 0 ac 1
 iinj     0        b        dc 0 ac 0
+iph      IN       VSSL     dc {photo}
 cwire_in      IN       VSSL     15f
 cwire_ota_out b        VSSL     25f
 cwire_couple  IN       b        2f
@@ -33,49 +36,77 @@ cdet     IN       VSSL     5p
 cadc     OUT      VSSL     2p
 .ends tia_probed
 
+* ============================================================================
+* Both ranges at 0%, 50% and 90% of full scale
+* ============================================================================
+.param fs_h = {1/200e3}
+.param fs_l = {1/20e3}
+
 vdd      vdds     0        {vdd}
-xhigh    in_h     out_h    vssl_h   vdds  0  tia_probed range=1
-xlow     in_l     out_l    vssl_l   vdds  0  tia_probed range=0
+xh0      in_h0    out_h0   vssl_h0  vdds  0  tia_probed range=1 photo=0
+xh50     in_h50   out_h50  vssl_h50 vdds  0  tia_probed range=1 photo={0.5*fs_h}
+xh90     in_h90   out_h90  vssl_h90 vdds  0  tia_probed range=1 photo={0.9*fs_h}
+xl0      in_l0    out_l0   vssl_l0  vdds  0  tia_probed range=0 photo=0
+xl50     in_l50   out_l50  vssl_l50 vdds  0  tia_probed range=0 photo={0.5*fs_l}
+xl90     in_l90   out_l90  vssl_l90 vdds  0  tia_probed range=0 photo={0.9*fs_l}
 
 .control
 set num_threads=1
+set probes = ( h0 h50 h90 l0 l50 l90 )
 
 * Voltage injection
 ac dec 50 1e3 1e9
-let tv_h = -v(xhigh.a)/v(xhigh.b)
-let tv_l = -v(xlow.a)/v(xlow.b)
+foreach probe $probes
+  let tv_$probe = -v(x{$probe}.a)/v(x{$probe}.b)
+end
 
 * Current injection
-alter @v.xhigh.vinj[acmag] = 0
-alter @v.xlow.vinj[acmag] = 0
-alter @i.xhigh.iinj[acmag] = 1
-alter @i.xlow.iinj[acmag] = 1
+alter @v.xh0.vinj[acmag] = 0
+alter @i.xh0.iinj[acmag] = 1
+alter @v.xh50.vinj[acmag] = 0
+alter @i.xh50.iinj[acmag] = 1
+alter @v.xh90.vinj[acmag] = 0
+alter @i.xh90.iinj[acmag] = 1
+alter @v.xl0.vinj[acmag] = 0
+alter @i.xl0.iinj[acmag] = 1
+alter @v.xl50.vinj[acmag] = 0
+alter @i.xl50.iinj[acmag] = 1
+alter @v.xl90.vinj[acmag] = 0
+alter @i.xl90.iinj[acmag] = 1
 ac dec 50 1e3 1e9
-let ti_h = i(v.xhigh.vinj)/(1 - i(v.xhigh.vinj))
-let ti_l = i(v.xlow.vinj)/(1 - i(v.xlow.vinj))
 
-* Loop gain from both injections
-let t_h = (ac1.tv_h*ti_h - 1)/(ac1.tv_h + ti_h + 2)
-let t_l = (ac1.tv_l*ti_l - 1)/(ac1.tv_l + ti_l + 2)
-let mag_h = db(t_h)
-let mag_l = db(t_l)
-let ph_h = 180/pi*cph(t_h)
-let ph_l = 180/pi*cph(t_l)
-meas ac fc_h when mag_h=0 fall=1
-meas ac fc_l when mag_l=0 fall=1
-meas ac phc_h find ph_h at=fc_h
-meas ac phc_l find ph_l at=fc_l
-let pm_h = 180 + phc_h
-let pm_l = 180 + phc_l
-let t0_h = mag_h[0]
-let t0_l = mag_l[0]
-let fcm_h = fc_h/1e6
-let fcm_l = fc_l/1e6
+* Loop gain from both injections, then crossover and margin per level
+foreach probe $probes
+  let ti = i(v.x{$probe}.vinj)/(1 - i(v.x{$probe}.vinj))
+  let tv = ac1.tv_$probe
+  let t_$probe = (tv*ti - 1)/(tv + ti + 2)
+  let mag_$probe = db(t_$probe)
+  let ph_$probe = 180/pi*cph(t_$probe)
+  meas ac fc_$probe when mag_$probe=0 fall=1
+  meas ac phc_$probe find ph_$probe at=fc_$probe
+  let pm_$probe = 180 + phc_$probe
+  let fcm_$probe = fc_$probe/1e6
+  let t0_$probe = mag_{$probe}[0]
+end
+
+* Each level under its own name, then the worst of the three per range
+echo "pm_high_0_deg = $&pm_h0"
+echo "pm_high_50_deg = $&pm_h50"
+echo "pm_high_90_deg = $&pm_h90"
+echo "pm_low_0_deg = $&pm_l0"
+echo "pm_low_50_deg = $&pm_l50"
+echo "pm_low_90_deg = $&pm_l90"
+echo "crossover_high_0_mhz = $&fcm_h0"
+echo "crossover_high_50_mhz = $&fcm_h50"
+echo "crossover_high_90_mhz = $&fcm_h90"
+echo "crossover_low_0_mhz = $&fcm_l0"
+echo "crossover_low_50_mhz = $&fcm_l50"
+echo "crossover_low_90_mhz = $&fcm_l90"
+echo "loop_gain_high_db = $&t0_h0"
+echo "loop_gain_low_db = $&t0_l0"
+let pm_h = min(min(pm_h0, pm_h50), pm_h90)
+let pm_l = min(min(pm_l0, pm_l50), pm_l90)
 echo "pm_high_deg = $&pm_h"
 echo "pm_low_deg = $&pm_l"
-echo "crossover_high_mhz = $&fcm_h"
-echo "crossover_low_mhz = $&fcm_l"
-echo "loop_gain_high_db = $&t0_h"
-echo "loop_gain_low_db = $&t0_l"
 .endc
 .end

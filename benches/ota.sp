@@ -48,6 +48,8 @@ xgm      vdd2 vss inp ref out2 ib2 trim_a2 trim_b2 tia_ota
 
 .control
 set num_threads=1
+set pair_a = m.xdut.xm1.msky130_fd_pr__pfet_01v8
+set pair_b = m.xdut.xm2.msky130_fd_pr__pfet_01v8
 
 * Operating point
 op
@@ -63,7 +65,16 @@ echo "out_mid_v = $&out_mid"
 echo "load_vgs_v = $&load_vgs"
 echo "stage2_vdsat_v = $&stage2_vdsat"
 echo "tail_vsd_v = $&tail_vsd"
+let tail_margin = 1e3*(tail_vsd - tail_vdsat)
 echo "tail_vdsat_v = $&tail_vdsat"
+echo "tail_margin_mv = $&tail_margin"
+
+* Pair drain-source margin, VSD less VSDsat of the worse device
+let margin_a = abs(@{$pair_a}[vds]) - abs(@{$pair_a}[vdsat])
+let margin_b = abs(@{$pair_b}[vds]) - abs(@{$pair_b}[vdsat])
+let margin_mid = 1e3*min(margin_a, margin_b)
+echo "pair_margin_mid_mv = $&margin_mid"
+set margin_mid = $&margin_mid
 alter vhold dc = vtb
 
 * Open-loop response at mid-scale
@@ -74,6 +85,7 @@ meas ac gain_db find gain at=10
 meas ac ugf when gain=0
 meas ac phase_ugf find phase when gain=0
 let pm = 180 + phase_ugf
+* Second pole taken where the open-loop phase first passes -135 deg
 meas ac p2_hz when phase=-135
 let p2_mhz = p2_hz/1e6
 echo "p2_mhz = $&p2_mhz"
@@ -96,6 +108,12 @@ alter vshift dc = 1.1
 op
 let out_hi = v(out)
 echo "out_hi_v = $&out_hi"
+let margin_a = abs(@{$pair_a}[vds]) - abs(@{$pair_a}[vdsat])
+let margin_b = abs(@{$pair_b}[vds]) - abs(@{$pair_b}[vdsat])
+let margin_hi = 1e3*min(margin_a, margin_b)
+let pair_margin = min($margin_mid, margin_hi)
+echo "pair_margin_hi_mv = $&margin_hi"
+echo "pair_margin_mv = $&pair_margin"
 ac dec 10 1 100
 let gain = vdb(out)
 meas ac gain_hi_db find gain at=10

@@ -25,10 +25,10 @@ C {devices/lab_pin.sym} 100 -890 0 1 {name=l_r0p lab=IN}
 C {devices/lab_pin.sym} 100 -830 0 1 {name=l_r0m lab=RNG_LO}
 C {devices/lab_pin.sym} 80 -860 0 0 {name=l_r0b lab=VSS}
 T {L=85.63 gives 20.0 kOhm at tt} 120 -870 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -860 0 0 {name=C0 W=37.27 L=37.27 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -860 0 0 {name=C0 W=33 L=33 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -890 0 1 {name=l_c0t lab=IN}
 C {devices/lab_pin.sym} 400 -830 0 1 {name=l_c0b lab=RNG_LO}
-T {2.8 pF, Q below 0.7 at slow, low passives} 420 -870 0 0 0.2 0.2 {}
+T {2.2 pF: bw_low above 3 MHz, PM above 60 deg at 90% scale} 420 -870 0 0 0.2 0.2 {}
 
 T {------------------------------------------------------------
  High range: ten 20 kOhm units in series and Cf
@@ -83,10 +83,10 @@ C {devices/lab_pin.sym} 300 -190 0 1 {name=l_r10p lab=hi9}
 C {devices/lab_pin.sym} 300 -130 0 1 {name=l_r10m lab=RNG_HI}
 C {devices/lab_pin.sym} 280 -160 0 0 {name=l_r10b lab=VSS}
 T {unit 10 of 10} 320 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -640 0 0 {name=C1 W=19.7 L=19.7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -640 0 0 {name=C1 W=17 L=17 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -670 0 1 {name=l_c1t lab=IN}
 C {devices/lab_pin.sym} 600 -610 0 1 {name=l_c1b lab=RNG_HI}
-T {0.79 pF: Q 0.69 at slow, low passives, 1 MHz at hot, high} 620 -650 0 0 0.2 0.2 {}
+T {0.59 pF: bw_high 1.3 MHz at high passives, overshoot 3.4% at slow, low} 620 -650 0 0 0.2 0.2 {}
 
 T {------------------------------------------------------------
  Force gates: range node to OTA_OUT, inside the loop

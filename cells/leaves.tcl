@@ -2,10 +2,10 @@
 # ----------------------------------------------------------------------------
 # leaves.tcl : types out the regular leaf schematics
 # ----------------------------------------------------------------------------
-# Writes bias_rx.sch, tia_ota.sch and trim_dac.sch into cells/, or into the
-# folder given as the argument. Those three files are generated: edit this
-# script and run it again (tclsh cells/leaves.tcl), never the schematics.
-# fb_net.sch is hand-written.
+# Writes bias_rx.sch and trim_dac.sch into cells/, or into the folder given
+# as the argument. Those two files are generated: edit this script and run it
+# again (tclsh cells/leaves.tcl), never the schematics. fb_net.sch and
+# tia_ota.sch are hand-drawn.
 
 set cells_dir [file dirname [file normalize [info script]]]
 if {$argc > 0} {
@@ -151,48 +151,6 @@ mim C1 1400 200 32 32 BOTTOM_GATE VSS "32x32 MIM: 2.1 pF on gate line"
 wire_cap CW1 1700 -200 5f IBIAS "IBIAS pin to cascode gates"
 wire_cap CW2 1700 200 10f BOTTOM_GATE "gate line across 11 units"
 sheet_write [file join $cells_dir bias_rx.sch]
-
-# ============================================================================
-# tia_ota
-# ============================================================================
-# All bias sources are copies of one low-Vt PMOS unit (W=80 L=4) so that the
-# tail and second-stage currents track IB: 1 unit diode, 4 tail, 20 stage 2.
-
-sheet_begin tia_ota "two-stage Miller OTA, PMOS input"
-ports {iopin VDD iopin VSS ipin INP ipin INN opin OUT ipin IB iopin TRIM_A iopin TRIM_B}
-
-text 0 -300 "Bias from IB" 0.3
-mos MB pfet_01v8_lvt 0 -200 80 4 1 IB IB VDD VDD \
-    "unit diode, 10 uA, L=4 for matching to the copies"
-mos MT pfet_01v8_lvt 300 -200 320 4 4 TAIL IB VDD VDD \
-    "4 units: 40 uA tail, 0.38 V headroom at ss, -40 C"
-mos M6 pfet_01v8_lvt 600 -200 1600 4 20 OUT IB VDD VDD \
-    "20 units: 200 uA, gain into the 20 kOhm feedback load"
-
-text 0 100 "First stage" 0.3
-mos M1 pfet_01v8_lvt 0 200 50 3 5 TRIM_A INN TAIL VDD \
-    "50/3: 150 um2 for offset, gm near 190 uS"
-mos M2 pfet_01v8_lvt 300 200 50 3 5 TRIM_B INP TAIL VDD \
-    "matched to M1, n-well on VDD: gm/ID 9.4"
-mos M3 nfet_01v8_lvt 0 500 17 6 1 TRIM_A TRIM_A VSS VSS \
-    "17/6 low Vt: 102 um2, VGS near 0.67 V keeps the pair saturated"
-mos M4 nfet_01v8_lvt 300 500 17 6 1 TRIM_B TRIM_A VSS VSS \
-    "matched to M3, VGS close to that of M5"
-
-text 600 100 "Second stage and compensation" 0.3
-mos M5 nfet_01v8 600 500 200 1 20 OUT TRIM_B VSS VSS \
-    "200/1: VDsat below 0.15 V, p2 near 75 MHz"
-poly_res RZ 900 200 16 TRIM_B ZERO VSS \
-    "L=16: about 1/gm2, zero pushed beyond the UGF"
-mim CC 900 500 24.5 24.5 ZERO OUT \
-    "1.2 pF: GBW near 22 MHz with gm1 190 uS"
-
-text 1200 100 "Estimated wire loads" 0.3
-wire_cap CW1 1300 200 10f TRIM_A "load gates to pair drain"
-wire_cap CW2 1300 500 10f TRIM_B "to M5 gate and RZ"
-wire_cap CW3 1600 200 20f OUT "across the 20-unit source array"
-wire_cap CW4 1600 500 10f TAIL "pair common source"
-sheet_write [file join $cells_dir tia_ota.sch]
 
 # ============================================================================
 # trim_dac

@@ -1,0 +1,33 @@
+nildrop-tia psrr testbench
+* ----------------------------------------------------------------------------
+* psrr.sp : supply rejection at OUT, both ranges
+* ----------------------------------------------------------------------------
+
+.include cells/tia_core.spice
+.include cells/tia_channel.spice
+.include benches/fixture.spice
+
+* ============================================================================
+* Both ranges at zero input, AC on the supply
+* ============================================================================
+vdd      vdds     0        dc {vdd} ac 1
+xhigh    in_h     out_h    vssl_h   vdds  0  tia_bench range=1 code=16
+xlow     in_l     out_l    vssl_l   vdds  0  tia_bench range=0 code=16
+iph_h    in_h     vssl_h   dc 0
+iph_l    in_l     vssl_l   dc 0
+
+.control
+set num_threads=1
+ac dec 50 1e3 10e6
+
+* OUT is read against the local ground, as the ADC sees it
+let gain_h = vdb(out_h, vssl_h)
+let gain_l = vdb(out_l, vssl_l)
+meas ac psrr_high_100k_db find gain_h at=100e3
+meas ac psrr_high_1m_db   find gain_h at=1e6
+meas ac psrr_low_100k_db  find gain_l at=100e3
+meas ac psrr_low_1m_db    find gain_l at=1e6
+let worst = max(psrr_high_1m_db, psrr_low_1m_db)
+echo "psrr_1m_db = $&worst"
+.endc
+.end
