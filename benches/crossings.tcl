@@ -7,8 +7,8 @@
 
 set config   benches/crossings.toml
 set corners  {ff_hot_lowvdd_rchigh ff_hot_lowvdd_rclow ff_cold_rclow ss_cold_rchigh}
-set benches  {bias ota switch dac dc ac step loop noise startup trim}
-set jobs     4
+set benches  {bias ota switch dac psrr dc ac step loop noise startup trim}
+set jobs     2
 set typical  {z_high_tt z_low_tt supply_current}
 
 # ============================================================================
