@@ -2,7 +2,8 @@
 # crossings.tcl : block and channel benches at the corner crossings
 # ----------------------------------------------------------------------------
 # Run once outside CI: tclsh benches/crossings.tcl. Prints each bench's
-# figures and every row it misses, and exits 1 when a run gives no figures.
+# figures and every row it misses, and exits 1 when a run gives no figures
+# or a row cannot be judged.
 # Rows held at typical only are not judged here.
 
 set config   benches/crossings.toml
@@ -62,6 +63,7 @@ while {[llength $queue] > 0 || [array size running] > 0} {
 # ============================================================================
 set status 0
 set misses 0
+set unjudged 0
 foreach corner $corners {
     foreach bench $benches {
         set text $done([list $corner $bench])
@@ -77,8 +79,15 @@ foreach corner $corners {
                 puts "  $line"
                 incr misses
             }
+
+            # A row that signoff could not judge is not a pass
+            if {[regexp {^row (\S+), not measured} $line -> row] && $row ni $typical} {
+                puts "  $line"
+                incr unjudged
+                set status 1
+            }
         }
     }
 }
-puts "$misses rows missed"
+puts "$misses rows missed, $unjudged rows not judged"
 exit $status
