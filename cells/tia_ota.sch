@@ -85,10 +85,10 @@ C {devices/lab_pin.sym} 480 -300 0 0 {name=l5 lab=IB}
 C {devices/lab_pin.sym} 520 -300 0 1 {name=l6 lab=VDD}
 T {20 units: 200 uA,
 gain into the 20 kOhm feedback load} 560 -240 0 0 0.2 0.2 {}
-T {Input pair and mirror load} -700 -40 0 0 0.3 0.3 {}
+T {Input pair and mirror load} -700 -140 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} -120 -100 0 0 {name=M1 W=200 L=0.5 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {regular Vt, own n-well on TAIL:
-VDD kept off IN, 0.38 V of VSD margin hot} -690 0 0 0 0.2 0.2 {}
+VDD kept off IN, 0.38 V of VSD margin hot} -390 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 160 -100 0 1 {name=M2 W=200 L=0.5 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {matched to M1,
 same n-well} 200 -60 0 0 0.2 0.2 {}
