@@ -86,7 +86,7 @@ T {unit 10 of 10} 320 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -640 0 0 {name=C1 W=17 L=17 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -670 0 1 {name=l_c1t lab=IN}
 C {devices/lab_pin.sym} 600 -610 0 1 {name=l_c1b lab=RNG_HI}
-T {0.59 pF: bw_high 1.3 MHz at high passives, overshoot 3.4% at slow, low} 620 -650 0 0 0.2 0.2 {}
+T {0.59 pF: bw_high 1.3 MHz at high passives, overshoot 3.6% at slow, low} 620 -650 0 0 0.2 0.2 {}
 
 T {------------------------------------------------------------
  Force gates: range node to OTA_OUT, inside the loop

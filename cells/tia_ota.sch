@@ -101,10 +101,10 @@ C {devices/lab_pin.sym} 140 200 0 1 {name=l8 lab=VSS}
 T {matched to M3,
 VGS close to that of M5} 170 250 0 0 0.2 0.2 {}
 T {Second stage and compensation} 380 -500 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 200 0 0 {name=M5 W=100 L=0.5 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 200 0 0 {name=M5 W=200 L=0.5 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 200 0 1 {name=l9 lab=VSS}
-T {100/0.5: VDsat near 0.09 V, small
-gate on TRIM_B for a high second pole} 560 250 0 0 0.2 0.2 {}
+T {200/0.5: gm2 for 60 dB at 1.40 V from 1.62 V,
+short L keeps TRIM_B light for a high second pole} 560 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 380 30 0 0 {name=RZ L=24 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 360 30 0 0 {name=l10 lab=VSS}
 C {devices/lab_pin.sym} 380 -15 0 1 {name=l11 lab=ZERO}
