@@ -28,7 +28,7 @@ T {L=85.63 gives 20.0 kOhm at tt} 120 -870 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -860 0 0 {name=C0 W=33 L=33 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -890 0 1 {name=l_c0t lab=IN}
 C {devices/lab_pin.sym} 400 -830 0 1 {name=l_c0b lab=RNG_LO}
-T {2.2 pF: bw_low above 3 MHz, PM above 60 deg at 90% scale} 420 -870 0 0 0.2 0.2 {}
+T {2.2 pF: bw_low above 3 MHz, PM 59 deg worst, at 90% scale} 420 -870 0 0 0.2 0.2 {}
 
 T {------------------------------------------------------------
  High range: ten 20 kOhm units in series and Cf
