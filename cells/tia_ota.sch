@@ -110,6 +110,6 @@ C {devices/lab_pin.sym} 360 30 0 0 {name=l10 lab=VSS}
 C {devices/lab_pin.sym} 380 -15 0 1 {name=l11 lab=ZERO}
 T {L=24, 5.8 kOhm: LHP zero near 24 MHz,
 1.8 times the low-range crossover at tt} 560 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 380 -60 0 0 {name=CC model=cap_mim_m3_1 W=24.5 L=24.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 380 -60 2 0 {name=CC model=cap_mim_m3_1 W=24.5 L=24.5 MF=1 spiceprefix=X}
 T {1.2 pF: GBW near 40 MHz
-with gm1 340 uS} 560 -80 0 0 0.2 0.2 {}
+with gm1 340 uS, bottom plate on OUT} 560 -80 0 0 0.2 0.2 {}
