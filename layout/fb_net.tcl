@@ -12,8 +12,8 @@ namespace eval fb_net {
     variable size
     #              model               W      L      fingers
     set size(R)   {res_high_po_1p41   1.41   85.63  1} ;# 20.0 kOhm at tt, every unit and dummy
-    set size(C0)  {cap_mim_m3_1       37.27  37.27  1} ;# low-range Cf, as in the schematic
-    set size(C1)  {cap_mim_m3_1       19.7   19.7   1} ;# high-range Cf, as in the schematic
+    set size(C0)  {cap_mim_m3_1       33     33     1} ;# low-range Cf, as in the schematic
+    set size(C1)  {cap_mim_m3_1       17     17     1} ;# high-range Cf, as in the schematic
     set size(M1)  {nfet_01v8_lvt      20     0.15   1} ;# below 600 Ohm mid-rail at 1.62 V, -40 C
     set size(M2)  {pfet_01v8_lvt      40     0.35   1} ;# 135 Ohm at 1.4 V, slow, cold
     set size(M3)  {nfet_01v8_lvt      20     0.15   1} ;# as M1

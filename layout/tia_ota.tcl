@@ -18,12 +18,12 @@ set tia_ota::sizes {
     MB      pfet_01v8_lvt      80     4      4        1       "unit diode, 10 uA"
     MT      pfet_01v8_lvt      80     4      4        4       "tail, 40 uA from 4 units"
     M6      pfet_01v8_lvt      80     4      4        20      "second stage, 200 uA from 20 units"
-    M1      pfet_01v8_lvt      50     3      10       1       "pair, 150 um2 for offset"
-    M2      pfet_01v8_lvt      50     3      10       1       "matched to M1"
+    M1      pfet_01v8          200    0.5    20       1       "pair, regular Vt in its own well on TAIL"
+    M2      pfet_01v8          200    0.5    20       1       "matched to M1"
     M3      nfet_01v8_lvt      17     6      2        1       "load diode, 102 um2"
     M4      nfet_01v8_lvt      17     6      2        1       "matched to M3"
-    M5      nfet_01v8          200    1      20       1       "VDsat below 0.15 V"
-    RZ      res_high_po_1p41   1.41   16     1        1       "zero beyond the UGF"
+    M5      nfet_01v8          200    0.5    20       1       "gm2 for 60 dB at OUT 1.40 V, light TRIM_B"
+    RZ      res_high_po_1p41   1.41   24     1        1       "LHP zero near 1.8 times the crossover"
     CC      cap_mim_m3_1       24.5   24.5   1        1       "1.2 pF Miller capacitor"
 }
 
