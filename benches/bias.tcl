@@ -7,6 +7,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches netlist.tcl]
+source [file join $root benches deck.tcl]
 
 namespace eval bias {}
 
@@ -106,55 +107,19 @@ proc bias::probed {text name new groups} {
 # Run
 # ============================================================================
 
-proc bias::environment {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "$name is not set"
-    }
-    return $::env($name)
-}
-
 proc bias::main {root} {
-    set directory [bias::environment SIGNOFF_DIR]
-    set header [file normalize [bias::environment SIGNOFF_HEADER]]
-    set cells [file normalize [bias::environment SIGNOFF_NETLIST]]
-
-    set text [netlist::read_file $cells]
+    set text [netlist::read_file [deck::environment SIGNOFF_NETLIST]]
     set groups [bias::sources [netlist::subcircuit $text tia_ota]]
     foreach probe {tail stage2} {
         lassign [dict get $groups $probe] net devices
         puts "$probe devices on $net: [join $devices {, }]"
     }
 
-    # Deck: the bench body below the title of benches/bias.sp
-    set channel [open [file join $root benches bias.sp] r]
-    set body [read $channel]
-    close $channel
-    set body [string range $body [expr {[string first \n $body] + 1}] end]
-
-    set deck [file join $directory bias_probed.sp]
-    set channel [open $deck w]
-    puts $channel "bias currents, corner [bias::environment SIGNOFF_CORNER]"
-    puts $channel ".include \"$header\""
-    puts $channel ".include \"$cells\""
-    puts $channel [bias::probed $text tia_ota tia_ota_probed $groups]
-    puts -nonewline $channel $body
-    close $channel
-
-    set log [file join $directory bias_probed.log]
-    cd $directory
-    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
-        error "ngspice failed ($message), see $log"
-    }
-    set channel [open $log r]
-    set output [read $channel]
-    close $channel
-    if {[regexp -line {^.*[Ee]rror.*$} $output line]} {
-        error "ngspice reported: $line"
-    }
-
-    set figures [regexp -all -inline -line {^[a-z_0-9]+ = \S+$} $output]
+    set figures [deck::run bias_probed "bias currents" \
+        [bias::probed $text tia_ota tia_ota_probed $groups] \
+        [deck::body [file join $root benches bias.sp] {}]]
     if {[lsearch -regexp $figures {^shift_pct = }] < 0} {
-        error "no shift_pct in $log"
+        error "the bias deck printed no shift_pct"
     }
     puts [join $figures \n]
 }

@@ -200,3 +200,26 @@ proc netlist::coupling {body net} {
     }
     return [list $total [lsort -real -decreasing -index 1 $pairs]]
 }
+
+# ============================================================================
+# Devices by their nets
+# ============================================================================
+
+# Devices of BODY whose model matches PATTERN, whose gate (second node) is
+# GATE and whose drain and source are the two nets of SIDES in either order
+proc netlist::devices_on {body pattern gate sides} {
+    set found {}
+    foreach device [dict get $body devices] {
+        if {![string match $pattern [dict get $device model]]} {
+            continue
+        }
+        lassign [dict get $device nodes] drain device_gate source
+        if {$device_gate ne $gate} {
+            continue
+        }
+        if {[lsort [list $drain $source]] eq [lsort $sides]} {
+            lappend found $device
+        }
+    }
+    return $found
+}

@@ -2,6 +2,8 @@ nildrop-tia ota testbench
 * ----------------------------------------------------------------------------
 * ota.sp : OTA open-loop gain, bandwidth, noise and swing
 * ----------------------------------------------------------------------------
+* Deck body of the ota command (benches/ota.tcl), which fills in the device
+* paths of the control block from the netlist.
 
 * ============================================================================
 * Supplies, bias and trim currents
@@ -48,18 +50,21 @@ xgm      vdd2 vss inp ref out2 ib2 trim_a2 trim_b2 tia_ota
 
 .control
 set num_threads=1
-set pair_a = m.xdut.xm1.msky130_fd_pr__pfet_01v8
-set pair_b = m.xdut.xm2.msky130_fd_pr__pfet_01v8
+set pair_a = {pair_a}
+set pair_b = {pair_b}
+set load = {load}
+set stage2 = {stage2}
+set tail = {tail}
 
 * Operating point
 op
 let idd = -i(vdd)*1e6
 let out_mid = v(out)
 let vtb = v(trim_b)
-let load_vgs = @m.xdut.xm3.msky130_fd_pr__nfet_01v8_lvt[vgs]
-let stage2_vdsat = @m.xdut.xm5.msky130_fd_pr__nfet_01v8[vdsat]
+let load_vgs = @{$load}[vgs]
+let stage2_vdsat = @{$stage2}[vdsat]
 let tail_vsd = v(vdd) - v(xdut.tail)
-let tail_vdsat = abs(@m.xdut.xmt.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let tail_vdsat = abs(@{$tail}[vdsat])
 echo "idd_ua = $&idd"
 echo "out_mid_v = $&out_mid"
 echo "load_vgs_v = $&load_vgs"

@@ -1,0 +1,68 @@
+# ----------------------------------------------------------------------------
+# deck.tcl : deck writer and runner for the command benches
+# ----------------------------------------------------------------------------
+
+namespace eval deck {}
+
+proc deck::environment {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set"
+    }
+    return $::env($name)
+}
+
+# Bench body of a deck file, without its title line, with each KEY of
+# SUBSTITUTIONS replaced by its value. Markers are the values of control
+# lines such as "set load = {load}"; one left unfilled is an error.
+proc deck::body {path substitutions} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set text [string range $text [expr {[string first \n $text] + 1}] end]
+    set text [string map $substitutions $text]
+    if {[regexp -line {^set \S+ = \{[a-z_0-9]+\}$} $text line]} {
+        error "unfilled marker in $path: $line"
+    }
+    return $text
+}
+
+# Writes NAME.sp in the run folder with the signoff header and netlist, the
+# extra subcircuits and the bench body, runs it, and returns its figures
+proc deck::run {name title extra body} {
+    set directory [deck::environment SIGNOFF_DIR]
+    set header [file normalize [deck::environment SIGNOFF_HEADER]]
+    set cells [file normalize [deck::environment SIGNOFF_NETLIST]]
+
+    set deck [file join $directory $name.sp]
+    set channel [open $deck w]
+    puts $channel "$title, corner [deck::environment SIGNOFF_CORNER]"
+    puts $channel ".include \"$header\""
+    puts $channel ".include \"$cells\""
+    if {$extra ne ""} {
+        puts $channel $extra
+    }
+    puts -nonewline $channel $body
+    close $channel
+
+    set log [file join $directory $name.log]
+    set here [pwd]
+    cd $directory
+    set status [catch {exec ngspice -b $deck > $log 2>@1} message]
+    cd $here
+    if {$status} {
+        error "ngspice failed ($message), see $log"
+    }
+    set channel [open $log r]
+    set output [read $channel]
+    close $channel
+    if {[regexp -line {^.*[Ee]rror.*$} $output line]} {
+        error "ngspice reported: $line"
+    }
+
+    # Echoed figures and measures, the latter with their "at=" tail dropped
+    set figures {}
+    foreach {line name value} [regexp -all -inline -line {^([a-z_0-9]+)\s+=\s+(\S+)(?:\s+\S+=.*)?$} $output] {
+        lappend figures "$name = $value"
+    }
+    return $figures
+}
