@@ -59,7 +59,12 @@ proc deck::run {name title extra body} {
         error "ngspice reported: $line"
     }
 
-    # Echoed figures and measures, the latter with their "at=" tail dropped
+    return [deck::figures $output]
+}
+
+# Echoed figures and measures of an ngspice log as "name = value", the
+# measures with their "at=" tail dropped
+proc deck::figures {output} {
     set figures {}
     foreach {line name value} [regexp -all -inline -line {^([a-z_0-9]+)\s+=\s+(\S+)(?:\s+\S+=.*)?$} $output] {
         lappend figures "$name = $value"

@@ -103,6 +103,16 @@ of 0.44 mV at the input at tt, so the 31 steps spanned only +-6.9 mV against
 a raw offset of -1.5 mV systematic plus 1.2 mV sigma. The diode now has 35
 fingers, and the step is 0.61 mV for +-9.4 mV.
 
+3.2 Non-monotonic steps over mismatch
+-------------------------------------
+
+With units of W=1, L=8 the dac bench over 30 samples at tt
+(``signoff sim signoff/tia.toml dac --corner tt --samples 30``) gave a
+smallest step of 0.21 LSB and a worst DNL of 0.79 LSB, although every step
+is about 1 LSB at nominal. One unit's current spreads by about 5.7% (one
+sigma), and the 15 to 16 carry sets 16 units against 15. The units are now
+W=2, L=16 (four times the area), and the same run gives 0.58 LSB at worst.
+
 4. Benches
 ==========
 
@@ -126,3 +136,86 @@ written into the middle of a printed figure ("trim_out = 2.8915Note: ..."),
 so the trim search refused the log and the run failed in the crossing run.
 The notes now go to a file of their own (trim.stderr), and the same crossing
 gives its figures. The search still fails on any line it cannot read.
+
+4.3 OTA and bias benches on extracted leaves
+--------------------------------------------
+
+Extraction renumbers devices, so the ota deck's reads of the pair, load,
+second-stage and tail operating points (``@m.xdut.xm1...``) and the bias
+deck's tail and second-stage currents gave "no such device" on the extracted
+tia_ota. Both are now commands (benches/ota.tcl, benches/bias.tcl) that find
+those devices through their nets in the netlist given to the bench, and the
+bias command puts an ammeter in the drains of each group in a copy of
+tia_ota. On the schematic the bias figures are unchanged (0.0220% at tt).
+
+5. OTA for supply rejection
+===========================
+
+5.1 Low-Vt pair in its own well
+-------------------------------
+
+With the pair's n-well on TAIL the low-Vt pair lost its body effect, and at
+ff_hot_rchigh its drain-source margin fell to -59 mV with 48 dB of gain
+(``signoff sim signoff/tia.toml ota``). A regular-Vt pair of 50/3 had a VSG
+of 1.21 V at tt and left the tail with 52 mV of VSD against 109 mV of VSDsat
+at ss_cold_rclow. A 200/1 pair kept its headroom, but the supply bench gave
+-26.3 dB at ss_cold_rclow, because the tail with 74 mV of margin lets supply
+ripple move TAIL, which reaches IN through the pair's gate capacitance. The
+pair is now 200/0.5, whose tail keeps 129 mV of margin there (-31.3 dB), and
+the lost first-stage gain is taken back with a second-stage NMOS of 200/0.5.
+
+5.2 Phase margin after the GBW doubled
+--------------------------------------
+
+With the faster OTA, a second-stage NMOS of 200/1 and RZ of L=16, pm_low at
+90% of full scale was 47.8 degrees at ss_hot_rclow. RZ of L=40 put the zero
+below the crossover (31.6 degrees at ss_cold_rchigh), and L=55 gave 45.8
+degrees at ss_cold_rclow. The smaller M5 gate and RZ of L=24 give 59.2
+degrees. A Miller capacitor of 1.46 pF gave 7.5% high-range overshoot at
+ss_hot_rclow, and the high-range Cf is steep: 17 um to 18 um of side took
+bw_high from 1.32 to 1.13 MHz.
+
+5.3 Trim step after the gm1 change
+----------------------------------
+
+gm1 rose from 190 to 340 uS, so the same trim current now moves the input
+by 0.33 to 0.35 mV a step, for a range of about +-5.3 mV against an offset
+sigma near 1.0 mV (trim bench, 30 samples at tt).
+
+6. Layout
+=========
+
+6.1 Resistor marker lost on a second GDS write
+----------------------------------------------
+
+The first core script drew the three leaves and the core in one Magic
+session and wrote each leaf's GDS and then the core's. KLayout's DRC found 15
+rpm.1a errors in tia_core at the resistor strips, while fb_net alone was
+clean. Magic wrote no rpm layer into the generated resistor cell in any GDS
+after the first one of the session. The leaves are now written each in a
+session of its own, and the core session writes only tia_core.
+
+6.2 Rules met while drawing the leaves
+--------------------------------------
+
+Abutting generated gates of unequal height put their tap contacts out of
+step (licon.2), so the switch gates are grouped by height. Two PMOS wells
+0.07 um apart (nwell.2a) were merged with a 0.48 um gap. Metal3 landing pads
+for the MIM top plates were too close to the capacitors (capm.11) and were
+moved 1.5 um away. PMOS rows of 20 um fingers reached 20 um from a tap
+(LU.3), and NMOS rows of 15 um fingers needed p-taps above them (LU.2). In
+tia_ota the TRIM_A and TRIM_B buses shorted across load fingers of 5 um,
+which LVS reported, so the buses run at the finger ends and the script stops
+on fingers too narrow for them. The MIM generator clamps a side to 30 um
+unless its wmax and lmax are given, which would have drawn C1 of bias_rx and
+C0 of fb_net too small.
+
+6.3 Capacitance onto the floating range node
+--------------------------------------------
+
+On the first extracted core the supply bench gave -29.8 dB at tt and
+-28.6 dB at ss_hot_rchigh against -32.5 dB on the schematic. Taking the
+extracted capacitors out one at a time at tt showed 1.3 dB from 4.25 fF
+between VDD and RNG_LO. In the high range RNG_LO floats with both its gates
+off, and its 2.2 pF Cf passes what reaches it straight to IN. A further
+0.5 dB came from 165 fF between the OTA bias gate line and OTA_OUT.

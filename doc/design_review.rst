@@ -108,10 +108,11 @@ built, with the result in the last column.
        or shorted to OTA_OUT, passes every leaf LVS, and the IN to OTA_OUT
        coupling (50 fF is 6% of the 0.85 pF high-range Cf) is in no netlist.
      - blocks every extracted row
-     - tia_core is to be the drawn block for DRC, LVS and extraction, and
-       the extracted rows run on it. Separate leaf extractions serve only
-       the bias bench.
-     - not built yet, listed as drawn_core in signoff/pending
+     - tia_core is the drawn block for DRC, LVS and extraction, and the
+       channel rows run on it. Separate leaf extractions serve the block
+       benches.
+     - core configuration (DRC, LVS and ratio on the drawn core), every
+       channel row of the channel configuration on the extracted core
    * - S2
      - The error figures have only a max. A signed full-scale error of -10%
        or a trimmed offset of -4 mV would pass, while a magnitude breaks the
@@ -137,8 +138,8 @@ built, with the result in the last column.
        currents by name from each operating point and takes the worst
        relative change. A missing device ends the run with an error. The
        extracted netlist renumbers devices, so its form is still to come.
-     - bias bench (schematic). The extracted form is listed as
-       bias_extracted in signoff/pending
+     - bias bench on the extracted leaves, which finds the tail and
+       second-stage sources through their nets (tests/bias.test)
    * - S5
      - READY stays high after RANGE changes, so a sample taken at the next
        edge is converted with the wrong range, and a change during the
@@ -148,3 +149,124 @@ built, with the result in the last column.
        a change during the sequence restarts it. Both cases go in the logic
        bench.
      - not built yet, listed as range_ctrl in signoff/pending
+
+3. Review of the first built channel
+====================================
+
+The first channel built was read and simulated outside CI at its corners
+and at cases beyond them. The table below gives each finding with the change
+made and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R9
+     - With the input pair's n-well on VDD, supply ripple reaches IN, and
+       the high range gives -13.4 dB of |OUT/VDD| at 1 MHz at tt.
+     - degrades every figure on a noisy supply
+     - The pair sits in its own n-well tied to TAIL. The supply bench is
+       a row of the project (psrr_1m, at most -30 dB at every corner).
+     - psrr bench at every corner, row psrr_1m
+   * - R10
+     - The loop bench read phase margin at zero input only, while gm2 falls
+       by about 30% at low-range full scale.
+     - degrades pm_low margin unseen
+     - The loop bench runs at 0%, 50% and 90% of full scale and prints the
+       worst of the three for each range.
+     - loop bench at every corner (rows pm_high, pm_low)
+   * - R11
+     - RZ was 9 to 15 times 1/gm2, so the zero was not where its reason
+       said and RZ formed a third pole with TRIM_B.
+     - cosmetic, degrades margin after layout
+     - RZ of L=24 (5.8 kOhm at tt) places a left-half-plane zero near
+       24 MHz, about 1.8 times the low-range crossover, and says so.
+     - ota bench (second pole), loop rows on the extracted leaves
+   * - R12
+     - Capacitance from IN to OTA_OUT or a range node adds to Cf, and
+       bw_high had no margin left (1.0006 MHz at ff_hot_rchigh).
+     - degrades bw_high
+     - GBW near 40 MHz (pair 200/0.5, second stage 200/0.5), Cf of 2.2 pF
+       and 0.59 pF. IN is kept away from OTA_OUT in the core, and its
+       coupling is a row of the project (in_coupling, at most 5 fF).
+     - ac bench on the extracted core at every corner, coupling bench
+   * - R13
+     - The trim monotonicity row was run at nominal only, where every step
+       is about 1 LSB.
+     - degrades offset_trimmed unseen
+     - The row is also run over 30 samples. The first run found a smallest
+       step of 0.21 LSB, and the DAC units grew from 1/8 to 2/16.
+     - dac bench over 30 samples (row trim_monotonic_mismatch)
+   * - R14
+     - The crossings were worse than the five corners in OTA gain and
+       high-range overshoot.
+     - degrades margin unseen
+     - The crossings are run again after each change to the core, and the
+       cases worse than the corners are listed in signoff/pending with
+       their cause.
+     - ``make crossings``, recorded in doc/design_notes.rst
+   * - R15
+     - The single low-range unit dominated the ratio mismatch (sigma
+       0.215%, worst of 30 samples 0.51%).
+     - degrades ratio_mismatch margin
+     - The low range is four units, two in series in each of two parallel
+       branches, placed at the centre of the resistor array.
+     - ratio_mismatch on the extracted core
+   * - R16
+     - The wiring between the core's leaves was in no LVS or extraction,
+       so IN left open or shorted to OTA_OUT passed every check.
+     - blocks every extracted row
+     - tia_core is drawn, checked and extracted as one block. A planted
+       fault leaves IN open between the OTA and the feedback network.
+     - core configuration (LVS of tia_core, fault in_open)
+
+4. Review of the revised plan
+=============================
+
+One fresh reading of the specification and the revised plan gave the
+findings below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R17
+     - With the n-well on TAIL the low-Vt pair loses its body effect and
+       its drain-source margin falls below zero at ff, 85 C.
+     - blocks fullscale rows at ff_hot_rchigh
+     - The pair is a regular-Vt pfet_01v8 of 200/0.5. Its margin and the
+       tail's are rows of the project (pair_margin, tail_margin, at least
+       50 mV at every corner).
+     - ota bench at every corner, crossing run
+   * - R18
+     - The force gate is weakest near mid-rail at ss_cold_rclow, which the
+       loop bench never reached.
+     - degrades pm_low margin unseen
+     - The loop runs at 50% of full scale too, and the switch bench prints
+       the force gate's worst resistance over the whole OTA_OUT range
+       (force_max_ohm).
+     - loop and switch benches at every corner
+   * - R19
+     - A leaf port labelled only in tia_core passes the flat LVS of the
+       core while the leaf's own extraction, which the block benches
+       simulate, is unchecked.
+     - blocks pm rows and bias_shift as written
+     - The core configuration lists bias_rx, tia_ota and fb_net too, and
+       each labels its own ports and ties its own wells.
+     - DRC and LVS of each leaf in the core configuration
+   * - R20
+     - The stock sky130hd flow times only the typical Liberty corner.
+     - blocks flow_slack_slow and flow_slack_fast
+     - The flow configuration of range_ctrl is to set CORNERS to slow and
+       fast with a 5% derate.
+     - not built yet (range_ctrl on the pending list)

@@ -83,9 +83,9 @@ test probed-missing {a netlist without the OTA fails} -body {
 } -returnCodes error -result {no subcircuit tia_ota}
 
 test main-no-environment {the command fails without its environment} -body {
-    set status [catch {exec env -u SIGNOFF_DIR [info nameofexecutable] \
-        [file join $root benches bias.tcl] 2>@1} output]
-    list $status [string match *SIGNOFF_DIR* $output]
+    set status [catch {exec env -u SIGNOFF_DIR -u SIGNOFF_NETLIST -u SIGNOFF_HEADER \
+        [info nameofexecutable] [file join $root benches bias.tcl] 2>@1} output]
+    list $status [string match "*is not set*" $output]
 } -result {1 1}
 
 cleanupTests

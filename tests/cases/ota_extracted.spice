@@ -9,5 +9,7 @@ X5 VDD IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=4
 X6 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=4
 X7 TRIM_A INN TAIL TAIL sky130_fd_pr__pfet_01v8 w=10 l=3
 X8 OUT TRIM_B VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1
+X9 TAIL INP TRIM_B TAIL sky130_fd_pr__pfet_01v8 w=10 l=3
+X10 VSS TRIM_A TRIM_A VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=6
 C0 OUT VSS 1f
 .ends
