@@ -32,8 +32,10 @@ set tia_ota::sizes {
 # ============================================================================
 
 # Places one generated MOSFET with its gate contacts on one side and returns
-# its strip centres, diffusion span and gate-pad span in um
-proc tia_ota::mos {model name x y width length fingers side} {
+# its strip centres, diffusion span and gate-pad span in um. drain_metal is
+# the generator's metal1 cover of the odd strips (its viasrc), "+5" for a
+# short piece at the lower end.
+proc tia_ota::mos {model name x y width length fingers side {drain_metal 100}} {
     set pmos [string match p* $model]
     set pitch [expr {$length + 0.29}]
     if {$side eq "top"} {
@@ -43,7 +45,7 @@ proc tia_ota::mos {model name x y width length fingers side} {
         set contacts {topc 0 botc 1}
         set bottom [expr {$pmos ? 0.5 : 0.44}]
     }
-    device $model $name $x $y [list w $width l $length nf $fingers guard 0 {*}$contacts]
+    device $model $name $x $y [list w $width l $length nf $fingers guard 0 {*}$contacts viasrc $drain_metal]
     set strip0 [expr {$x + ($pmos ? 0.325 : 0.145)}]
     set poly0 [expr {$x + ($pmos ? 0.47 : 0.29)}]
     set strips {}
@@ -185,7 +187,8 @@ proc tia_ota::draw {} {
     set unit_finger [expr {double($width) / $fingers}]
     set unit_width [mos_width $model $length $fingers]
     set end_width [mos_width $model $length 2]
-    set row_pitch [expr {$unit_finger + 2.6}]
+    set row_channel 2.0
+    set row_pitch [expr {$unit_finger + 2.6 + $row_channel}]
     set array_y [expr {[lindex $tail_track 1] + 3.2}]
     set first_x [expr {7.0 + $end_width + 0.6}]
     set end_right [expr {$first_x + $columns * ($unit_width + 0.6)}]
@@ -205,7 +208,7 @@ proc tia_ota::draw {} {
 
     # Each finger must hold the buses that cross it
     foreach {name finger least} [list M5 $m5_finger 1.6 M3 $load_finger 3.0 \
-                                     M1 $pair_finger 4.1 MB $unit_finger 4.5] {
+                                     M1 $pair_finger 4.1] {
         if {$finger < $least} {
             error "$name fingers of $finger um are narrower than the $least um its buses need"
         }
@@ -515,14 +518,18 @@ proc tia_ota::draw {} {
     set dummy_width $end_width
     set drain_net {MB IB MT TAIL M6 OUT}
 
+    # The drains of MT and M6 leave through a channel between the strap and
+    # the diffusion, OUT next to the strap, so that neither bus crosses the
+    # gates on IB and each row's strap lies between OUT and the gate line of
+    # the row below. Their metal1 covers only the lower end of each strip.
+    # MB drains go straight up to their own gate line.
     unset -nocomplain drains
     for {set row 0} {$row < $rows} {incr row} {
         set strap [expr {$array_y + $row * $row_pitch}]
-        set y [expr {$strap + 1.4}]
+        set y [expr {$strap + 1.4 + $row_channel}]
         set diff [expr {$y + 0.31}]
-        set row_bus(IB)   [list [expr {$diff + $finger_width - 1.2}] [expr {$diff + $finger_width - 0.4}]]
-        set row_bus(TAIL) [list [expr {$diff + $finger_width - 2.6}] [expr {$diff + $finger_width - 1.8}]]
-        set row_bus(OUT)  [list [expr {$diff + $finger_width - 4.0}] [expr {$diff + $finger_width - 3.2}]]
+        set row_bus(OUT)  [list [expr {$strap + 1.25}] [expr {$strap + 2.05}]]
+        set row_bus(TAIL) [list [expr {$strap + 2.45}] [expr {$strap + 3.25}]]
 
         # Strap on an n-tap, sources down to it
         rect nsd 7.0 [expr {$strap + 0.2}] [expr {$end_right + $dummy_width}] [expr {$strap + 0.8}]
@@ -548,27 +555,36 @@ proc tia_ota::draw {} {
                     [expr {[lindex [dict get $unit strips] end] + 0.115}] [expr {$diff + 0.1}]
                 continue
             }
-            set unit [mos $model ${kind}_${row}_$column $x $y $finger_width $length $fingers top]
             set net [dict get $drain_net $kind]
+            set cover [if {$net eq "IB"} {list 100} {list +5}]
+            set unit [mos $model ${kind}_${row}_$column $x $y $finger_width $length $fingers top $cover]
+            lassign [dict get $unit pad] p1 p2
             set strip_index 0
             foreach xs [dict get $unit strips] {
                 if {$strip_index % 2 == 0} {
                     rect metal1 [expr {$xs - 0.115}] [expr {$strap + 0.5}] [expr {$xs + 0.115}] [expr {$diff + 0.1}]
+                } elseif {$net eq "IB"} {
+                    rect metal1 [expr {$xs - 0.115}] [expr {$diff + $finger_width - 0.5}] [expr {$xs + 0.115}] [expr {$p1 + 0.1}]
                 } else {
+                    rect metal1 [expr {$xs - 0.115}] [lindex $row_bus($net) 0] [expr {$xs + 0.115}] [expr {$diff + 0.6}]
                     strip_via $xs $row_bus($net)
                     lappend drains($net) $xs
                 }
                 incr strip_index
             }
-            lappend nets $net
+            if {$net ne "IB"} {
+                lappend nets $net
+            }
             lappend gate_x {*}[dict get $unit poly]
-            lassign [dict get $unit pad] p1 p2
         }
 
         # Gate line out to the IB spine
         if {[llength $gate_x] > 0} {
             lassign [span $gate_x] x1 x2
             rect metal1 [lindex $ib_x 0] $p1 $x2 [expr {$p2 + 0.2}]
+            if {$row == 0} {
+                set ib_pin [list 0 [expr {$p1 - 0.4}] 1.2 [expr {$p2 + 0.6}]]
+            }
         }
 
         # Drain buses out to their spines
@@ -581,29 +597,28 @@ proc tia_ota::draw {} {
                 set x2 $cell_width
                 set out_pin [list [expr {$cell_width - 1.2}] [expr {$y1 - 0.2}] $cell_width [expr {$y2 + 0.2}]]
             }
-            set x1 [lindex $spine 0]
-            if {$net eq "IB"} {
-                set x1 0
-                set ib_pin [list 0 [expr {$y1 - 0.2}] 1.2 [expr {$y2 + 0.2}]]
-            }
-            rect metal2 $x1 $y1 $x2 $y2
+            rect metal2 [lindex $spine 0] $y1 $x2 $y2
             cross [expr {[lindex $spine 0] + 0.1}] [expr {[lindex $spine 1] - 0.1}] $row_bus($net)
             lappend spine_y($net) $y1 $y2
         }
         unset -nocomplain drains
     }
 
-    # Spines, the n-well and a tap under VDD above the last row
+    # Spines, the n-well and a tap under VDD above the last row. The n-well
+    # reaches under the IB spine, so that the spine couples to VDD and not
+    # to the substrate.
     set array_top [expr {$array_y + $rows * $row_pitch}]
     set tap_y [expr {$cell_height - 1.3}]
     rect nsd 7.0 $tap_y [expr {$end_right + $dummy_width}] [expr {$tap_y + 0.6}]
     rect nsc 7.3 [expr {$tap_y + 0.15}] [expr {$end_right + $dummy_width - 0.3}] [expr {$tap_y + 0.45}]
     rect locali 7.1 [expr {$tap_y + 0.05}] [expr {$end_right + $dummy_width - 0.1}] [expr {$tap_y + 0.55}]
     rect viali 7.3 [expr {$tap_y + 0.15}] [expr {$end_right + $dummy_width - 0.3}] [expr {$tap_y + 0.45}]
-    rect nwell 6.3 [expr {$array_y - 0.3}] [expr {[lindex $vdd_x 1] + 0.4}] $cell_height
+    rect nwell [expr {[lindex $ib_x 0] - 0.4}] [expr {$array_y - 0.3}] [expr {[lindex $vdd_x 1] + 0.4}] $cell_height
     rect metal1 [lindex $vdd_x 0] [expr {$array_y + 0.1}] [lindex $vdd_x 1] $cell_height
-    lassign [span $spine_y(IB)] y1 y2
     rect metal1 [lindex $ib_x 0] [expr {$array_y + 1.4}] [lindex $ib_x 1] [expr {$array_top - 0.3}]
+    lassign $ib_pin x1 y1 x2 y2
+    rect metal2 0 $y1 [lindex $ib_x 1] $y2
+    cross [expr {[lindex $ib_x 0] + 0.1}] [expr {[lindex $ib_x 1] - 0.1}] [list $y1 $y2]
     lassign [span $spine_y(TAIL)] y1 y2
     rect metal1 [lindex $tail_x 0] [lindex $tail_track 0] [lindex $tail_x 1] $y2
     lassign [span $spine_y(OUT)] y1 y2
