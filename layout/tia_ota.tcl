@@ -113,10 +113,12 @@ proc tia_ota::draw {} {
     # and the pair. Top: the PMOS unit array. Every position below follows
     # from the size table.
 
-    # Spines of the PMOS array on met1, on its left
+    # Spines of the PMOS array on met1, on its left, with a VDD screen
+    # between TAIL and IB
     set out_x      {1.0 2.0}
     set tail_x     {3.0 4.0}
     set ib_x       {5.0 6.0}
+    set screen_x   {4.3 4.7}
 
     lassign $size(M5) model width length fingers
     set m5_x 4.0
@@ -531,12 +533,15 @@ proc tia_ota::draw {} {
         set row_bus(OUT)  [list [expr {$strap + 1.25}] [expr {$strap + 2.05}]]
         set row_bus(TAIL) [list [expr {$strap + 2.45}] [expr {$strap + 3.25}]]
 
-        # Strap on an n-tap, sources down to it
+        # Strap on an n-tap, sources down to it, doubled on met2 to screen
+        # the gate line below from the OUT bus above
         rect nsd 7.0 [expr {$strap + 0.2}] [expr {$end_right + $dummy_width}] [expr {$strap + 0.8}]
         rect nsc 7.3 [expr {$strap + 0.35}] [expr {$end_right + $dummy_width - 0.3}] [expr {$strap + 0.65}]
         rect locali 7.1 [expr {$strap + 0.25}] [expr {$end_right + $dummy_width - 0.1}] [expr {$strap + 0.75}]
         rect viali 7.3 [expr {$strap + 0.35}] [expr {$end_right + $dummy_width - 0.3}] [expr {$strap + 0.65}]
         rect metal1 7.0 [expr {$strap + 0.1}] [lindex $vdd_x 1] [expr {$strap + 0.9}]
+        rect metal2 7.0 [expr {$strap + 0.1}] [lindex $vdd_x 1] [expr {$strap + 0.9}]
+        cross [lindex $vdd_x 0] [lindex $vdd_x 1] [list [expr {$strap + 0.1}] [expr {$strap + 0.9}]]
 
         foreach {x count} [list 7.0 2 $end_right 2] {
             set dummy [mos $model UD$row[expr {int($x)}] $x [expr {$y - 0.19}] $finger_width $length $count bottom]
@@ -616,13 +621,16 @@ proc tia_ota::draw {} {
     rect nwell [expr {[lindex $ib_x 0] - 0.4}] [expr {$array_y - 0.3}] [expr {[lindex $vdd_x 1] + 0.4}] $cell_height
     rect metal1 [lindex $vdd_x 0] [expr {$array_y + 0.1}] [lindex $vdd_x 1] $cell_height
     rect metal1 [lindex $ib_x 0] [expr {$array_y + 1.4}] [lindex $ib_x 1] [expr {$array_top - 0.3}]
-    lassign $ib_pin x1 y1 x2 y2
-    rect metal2 0 $y1 [lindex $ib_x 1] $y2
-    cross [expr {[lindex $ib_x 0] + 0.1}] [expr {[lindex $ib_x 1] - 0.1}] [list $y1 $y2]
+    rect metal1 [lindex $screen_x 0] [expr {$array_y + 1.0}] [lindex $screen_x 1] $cell_height
     lassign [span $spine_y(TAIL)] y1 y2
     rect metal1 [lindex $tail_x 0] [lindex $tail_track 0] [lindex $tail_x 1] $y2
     lassign [span $spine_y(OUT)] y1 y2
     rect metal1 [lindex $out_x 0] [lindex $out_bus 0] [lindex $out_x 1] $y2
+
+    # IB from its spine out to the left edge, at the lowest gate line
+    lassign $ib_pin x1 y1 x2 y2
+    rect metal2 0 $y1 [lindex $ib_x 1] $y2
+    cross [expr {[lindex $ib_x 0] + 0.1}] [expr {[lindex $ib_x 1] - 0.1}] [list $y1 $y2]
 
     # TAIL from its spine across to the pair
     lassign $tail_track y1 y2
