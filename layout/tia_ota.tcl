@@ -603,9 +603,22 @@ proc tia_ota::draw {} {
                 set out_pin [list [expr {$cell_width - 1.2}] [expr {$y1 - 0.2}] $cell_width [expr {$y2 + 0.2}]]
             }
             rect metal2 [lindex $spine 0] $y1 $x2 $y2
+            if {$net eq "TAIL"} {
+                set tail_end $x2
+            }
             cross [expr {[lindex $spine 0] + 0.1}] [expr {[lindex $spine 1] - 0.1}] $row_bus($net)
             lappend spine_y($net) $y1 $y2
         }
+
+        # VDD in the free length of the TAIL track, between OUT and the
+        # gate ends
+        set screen_left 7.0
+        if {"TAIL" in $nets} {
+            set screen_left [expr {$tail_end + 0.5}]
+        }
+        lassign $row_bus(TAIL) y1 y2
+        rect metal2 $screen_left $y1 [lindex $vdd_x 1] $y2
+        cross [lindex $vdd_x 0] [lindex $vdd_x 1] $row_bus(TAIL)
         unset -nocomplain drains
     }
 
