@@ -10,18 +10,19 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 namespace eval fb_net {
     variable size
+    # W is a finger
     #              model               W      L      fingers
     set size(R)   {res_high_po_1p41   1.41   85.63  1} ;# 20.0 kOhm at tt, every unit and dummy
     set size(C0)  {cap_mim_m3_1       33     33     1} ;# low-range Cf, as in the schematic
     set size(C1)  {cap_mim_m3_1       17     17     1} ;# high-range Cf, as in the schematic
     set size(M1)  {nfet_01v8_lvt      20     0.15   1} ;# below 600 Ohm mid-rail at 1.62 V, -40 C
-    set size(M2)  {pfet_01v8_lvt      40     0.35   1} ;# 135 Ohm at 1.4 V, slow, cold
+    set size(M2)  {pfet_01v8_lvt      20     0.35   2} ;# 135 Ohm at 1.4 V, slow, cold
     set size(M3)  {nfet_01v8_lvt      20     0.15   1} ;# as M1
-    set size(M4)  {pfet_01v8_lvt      40     0.35   1} ;# as M2
+    set size(M4)  {pfet_01v8_lvt      20     0.35   2} ;# as M2
     set size(M5)  {nfet_01v8_lvt      4      0.15   1} ;# 2.6 kOhm worst with M6, 2 pF pole above 25 MHz
-    set size(M6)  {pfet_01v8_lvt      12     0.35   1} ;# carries the upper half of the range
+    set size(M6)  {pfet_01v8_lvt      6      0.35   2} ;# carries the upper half of the range
     set size(M7)  {nfet_01v8_lvt      4      0.15   1} ;# as M5
-    set size(M8)  {pfet_01v8_lvt      12     0.35   1} ;# as M6
+    set size(M8)  {pfet_01v8_lvt      6      0.35   2} ;# as M6
     set size(M9)  {pfet_01v8          2      0.15   1} ;# 1 ns edges into 60 fF of gate
     set size(M10) {nfet_01v8          1      0.15   1} ;# half the PMOS for equal edges
     set size(M11) {pfet_01v8          2      0.15   1} ;# as M9
@@ -115,21 +116,24 @@ namespace eval fb_net {
         dict create cx [expr {($x1 + $x2) / 2.0}] bottom $bottom top $top \
             width [expr {$x2 - $x1 - 0.53}] \
             inner [expr {$l / 2.0 + 0.03}] outer [expr {$l / 2.0 + 0.26}] \
+            fingers $fingers pitch [expr {$l + 0.29}] \
             diff_bottom $diff_bottom diff_top [expr {$diff_bottom + $w}] gate_y $gate_y
     }
 
-    # Left or right strip of a MOSFET carried on metal1 to height y, with a
-    # via there widened away from the other strip. Returns the via's x.
-    proc strip_to {dev side y} {
-        set cx [dict get $dev cx]
-        if {$side eq "left"} {
-            set a [expr {$cx - [dict get $dev outer]}]
-            set b [expr {$cx - [dict get $dev inner]}]
+    # Strip k of a MOSFET, counted from the left, carried on metal1 to
+    # height y, with a via there widened outwards on the two outer strips.
+    # Returns the via's x.
+    proc strip_to {dev k y} {
+        set fingers [dict get $dev fingers]
+        set centre [expr {[dict get $dev cx] + ($k - $fingers / 2.0) * [dict get $dev pitch]}]
+        set a [expr {$centre - 0.115}]
+        set b [expr {$centre + 0.115}]
+        if {$k == 0} {
             set via_x [expr {$b - 0.25}]
-        } else {
-            set a [expr {$cx + [dict get $dev inner]}]
-            set b [expr {$cx + [dict get $dev outer]}]
+        } elseif {$k == $fingers} {
             set via_x [expr {$a + 0.25}]
+        } else {
+            set via_x $centre
         }
         if {$y < [dict get $dev diff_bottom]} {
             set end [expr {[dict get $dev diff_bottom] + 0.1}]
@@ -141,10 +145,13 @@ namespace eval fb_net {
         return $via_x
     }
 
-    # Gate contact widened for a via, metal2 from there to height y
+    # Gate contacts joined and widened for a via, metal2 from there to
+    # height y
     proc gate_to {dev y} {
         set cx [dict get $dev cx]
         set gy [dict get $dev gate_y]
+        set reach [expr {([dict get $dev fingers] - 1) * [dict get $dev pitch] / 2.0 + 0.155}]
+        box5 metal1 [expr {$cx - $reach}] $gy [expr {$cx + $reach}] [expr {$gy + 0.23}]
         box5 metal1 [expr {$cx - 0.2}] $gy [expr {$cx + 0.2}] [expr {$gy + 0.55}]
         contact via1 $cx [expr {$gy + 0.3}]
         wire_y metal2 $cx [expr {$gy + 0.3}] $y 0.4
@@ -203,14 +210,19 @@ proc fb_net::draw {} {
     set top_low   [expr {$centre_y + $body + 0.025}]
     set top_high  [expr {$centre_y + $body + 2.13}]
 
-    # IN, then the tracks under the range gates from the bottom up
+    # IN, then the tracks under the range gates from the bottom up. The
+    # range nodes float in the other range and pass whatever reaches them
+    # on to IN through their Cf, so each lies between two VSS shields, away
+    # from OTA_OUT and OUT, which share the top track end to end.
     set in_y      [expr {$cap_top + 2.1}]
-    set track(RNG_HI)  [expr {$cap_top + 3.63}]
-    set track(RNG_LO)  [expr {$cap_top + 5.43}]
-    set track(OUT)     [expr {$cap_top + 7.23}]
-    set track(OTA_OUT) [expr {$cap_top + 9.03}]
-    set gate_y0   [expr {$track(OTA_OUT) + 1.8}]
-    set ota_x     47.5
+    set track(RNG_HI)  [expr {$cap_top + 5.83}]
+    set shield_low     [expr {$cap_top + 6.73}]
+    set track(RNG_LO)  [expr {$cap_top + 7.63}]
+    set shield_high    [expr {$cap_top + 8.53}]
+    set track(OTA_OUT) [expr {$cap_top + 9.53}]
+    set track(OUT)     $track(OTA_OUT)
+    set gate_y0   [expr {$cap_top + 10.83}]
+    set ota_x     42.26
 
     set height    [expr {ceil($ring_y2 + 3.9)}]
     set ota_y     [expr {$height - 3.0}]
@@ -334,29 +346,22 @@ proc fb_net::draw {} {
     # ========================================================================
     # Range gates
     # ========================================================================
-    # One row, PMOS then NMOS. Gates of one height share a tap ring. The
-    # force and sense groups stand apart, because abutted rings of unequal
-    # height put their contact rows out of step (licon.2). Each strip goes
-    # down to its track and each gate up to the driver wiring.
+    # One row of four groups: the force pair in PMOS then NMOS, the sense
+    # pair likewise, so that OTA_OUT and OUT each span only their own half.
+    # The gates of a group share a tap ring. The PMOS gates are folded with
+    # the range node on the middle strip, between the two gates, so that
+    # it never faces the well or the ring on VDD. Each strip goes down to
+    # its track and each gate up to the driver wiring.
 
     set x [expr {$ota_x + 3.0}]
-    foreach name {M2 M4 M6 M8} {
-        set dev($name) [mos $name $x $gate_y0 top]
-        set x [expr {$x + [dict get $dev($name) width]}]
-        if {$name eq "M4"} {
-            # wells still merge, rings keep the tap spacing
-            set x [expr {$x + 0.48}]
+    foreach group {{M2 M4} {M1 M3} {M6 M8} {M5 M7}} {
+        foreach name $group {
+            set dev($name) [mos $name $x $gate_y0 top]
+            set x [expr {$x + [dict get $dev($name) width]}]
         }
+        set x [expr {$x + 1.88}]
     }
-    set x [expr {$x + 1.88}]
-    foreach name {M1 M3 M5 M7} {
-        set dev($name) [mos $name $x $gate_y0 top]
-        set x [expr {$x + [dict get $dev($name) width]}]
-        if {$name eq "M3"} {
-            set x [expr {$x + 0.6}]
-        }
-    }
-    set n_right $x
+    set n_right [expr {$x - 1.88}]
 
     # OUT, the drivers and the enable lanes right of the gates and of C1
     set right_of  [expr {max($c1_right, $n_right)}]
@@ -370,46 +375,70 @@ proc fb_net::draw {} {
     set lane_x0   [on_grid [expr {$chain_x0 + $chains_width + 2.0}]]
     set width     [expr {ceil($lane_x0 + 8.3)}]
 
-    foreach {name left right} {
-        M2 OTA_OUT RNG_LO   M4 OTA_OUT RNG_HI   M6 OUT RNG_LO   M8 OUT RNG_HI
-        M1 OTA_OUT RNG_LO   M3 OTA_OUT RNG_HI   M5 OUT RNG_LO   M7 OUT RNG_HI
+    # Strip 1, the middle or the right one, to the range node, the others
+    # to the signal
+    foreach {name signal range} {
+        M2 OTA_OUT RNG_LO   M4 OTA_OUT RNG_HI   M1 OTA_OUT RNG_LO   M3 OTA_OUT RNG_HI
+        M6 OUT     RNG_LO   M8 OUT     RNG_HI   M5 OUT     RNG_LO   M7 OUT     RNG_HI
     } {
-        lappend reach($left)  [strip_to $dev($name) left $track($left)]
-        lappend reach($right) [strip_to $dev($name) right $track($right)]
+        set fingers [dict get $dev($name) fingers]
+        for {set k 0} {$k <= $fingers} {incr k} {
+            if {$k == 1} {
+                lappend reach($range) [strip_to $dev($name) $k $track($range)]
+            } else {
+                lappend reach($signal) [strip_to $dev($name) $k $track($signal)]
+            }
+        }
     }
 
     wire_x metal2 $ota_x [tcl::mathfunc::max {*}$reach(OTA_OUT)] $track(OTA_OUT) 0.8
     wire_x metal2 [tcl::mathfunc::min {*}$reach(OUT)] [expr {$out_x + 0.5}] $track(OUT) 0.8
-    wire_x metal2 [expr {$lo_x - 0.37}] [expr {[tcl::mathfunc::max {*}$reach(RNG_LO)] + 0.25}] $track(RNG_LO) 0.8
+    wire_x metal2 [expr {$lo_x - 0.37}] [expr {[tcl::mathfunc::max {*}$reach(RNG_LO)] + 0.25}] $track(RNG_LO) 0.4
 
     # High-range bottom plate, straight down from its track
     set c1_tab [expr {$c1_right - 2.6}]
     lappend reach(RNG_HI) $c1_tab
-    wire_x metal2 [expr {$hi_x - 0.25}] [expr {[tcl::mathfunc::max {*}$reach(RNG_HI)] + 0.25}] $track(RNG_HI) 0.8
+    wire_x metal2 [expr {$hi_x - 0.25}] [expr {[tcl::mathfunc::max {*}$reach(RNG_HI)] + 0.25}] $track(RNG_HI) 0.4
     wire_y metal2 $c1_tab [expr {$cap_y + $c1_l + 1.2}] $track(RNG_HI) 0.8
     box5 metal3 [expr {$c1_tab - 0.5}] [expr {$cap_y + $c1_l + 0.2}] [expr {$c1_tab + 0.5}] [expr {$cap_y + $c1_l + 1.9}]
     contact via2 $c1_tab [expr {$cap_y + $c1_l + 1.4}]
+
+    # VSS shields, tied to the bar down the right side
+    set vss_x [expr {$right_of + 0.8}]
+    foreach {y from} [list $shield_low [expr {$hi_x - 1.0}] $shield_high [expr {$ota_x - 1.0}]] {
+        wire_x metal2 $from $vss_x $y 0.4
+        contact via1 $vss_x $y
+    }
 
     # OTA_OUT from the left edge along the top
     wire_x metal2 0 $ota_x $ota_y 0.8
     wire_y metal2 $ota_x $track(OTA_OUT) $ota_y 0.8
 
-    # PMOS ring to VDD on its left side, NMOS ring to VSS on its right side
+    # Force PMOS ring to VDD on its left side
     set vdd_x [expr {$ota_x + 1.5}]
     set tie_y [expr {([dict get $dev(M2) bottom] + [dict get $dev(M2) top]) / 2.0}]
     tap_tie [expr {$ota_x + 3.0}] $tie_y
     wire_x metal1 [expr {$vdd_x - 0.4}] [expr {$ota_x + 3.1}] $tie_y 0.6
     box5 metal1 [expr {$vdd_x - 0.4}] [expr {$tie_y - 0.3}] [expr {$vdd_x + 0.4}] $height
 
-    # The sense PMOS ring, where M6 and M8 meet, over the force PMOS to VDD
+    # The sense PMOS ring, where M6 and M8 meet, over the force gates to VDD
     set sense_x [expr {[dict get $dev(M6) cx] + [dict get $dev(M6) width] / 2.0}]
     set sense_y [dict get $dev(M6) top]
-    set over_y  [expr {[dict get $dev(M2) top] + 1.2}]
+    set over_y  [expr {max([dict get $dev(M2) top], [dict get $dev(M1) top]) + 1.2}]
     tap_tie $sense_x $sense_y
     wire_y metal1 $sense_x $sense_y $over_y 0.4
     wire_x metal1 [expr {$vdd_x - 0.4}] [expr {$sense_x + 0.2}] $over_y 0.4
 
-    set vss_x [expr {$right_of + 0.8}]
+    # Force NMOS ring down to the upper shield
+    set ring_x [expr {[dict get $dev(M1) cx] - [dict get $dev(M1) width] / 2.0}]
+    set ring_y [dict get $dev(M1) bottom]
+    set drop_x [expr {$ring_x - 0.6}]
+    tap_tie $ring_x $ring_y
+    wire_x metal1 $drop_x $ring_x $ring_y 0.35
+    wire_y metal1 $drop_x $shield_high $ring_y 0.3
+    contact via1 $drop_x $shield_high
+
+    # Sense NMOS ring to VSS on its right side
     set tie_y [expr {$gate_y0 + 1.8}]
     tap_tie $n_right $tie_y
     wire_x metal1 [expr {$n_right - 0.1}] [expr {$vss_x + 0.3}] $tie_y 0.6
@@ -427,7 +456,7 @@ proc fb_net::draw {} {
     set n_row     [expr {$p_row - 1.6 - 2.26}]
     set stub_y    [expr {$p_row - 0.8}]
     set vss_row   [expr {$n_row - 0.9}]
-    set wiring_y0 [expr {[dict get $dev(M2) top] + 2.7}]
+    set wiring_y0 [expr {$over_y + 1.5}]
 
     set lane(FHI) $lane_x0
     set lane(FLO) [expr {$lane_x0 + 2.0}]
