@@ -213,16 +213,18 @@ proc fb_net::draw {} {
     # IN, then the tracks under the range gates from the bottom up. The
     # range nodes float in the other range and pass whatever reaches them
     # on to IN through their Cf, so each lies between two VSS shields, away
-    # from OTA_OUT and OUT, which share the top track end to end.
+    # from OTA_OUT and OUT. These two share one track, end to end, laid
+    # over the bottom of the gates' rings, so that the range strips leave
+    # the gates beside them for no more than the ring.
     set in_y      [expr {$cap_top + 2.1}]
     set track(RNG_HI)  [expr {$cap_top + 5.83}]
     set shield_low     [expr {$cap_top + 6.73}]
     set track(RNG_LO)  [expr {$cap_top + 7.63}]
     set shield_high    [expr {$cap_top + 8.53}]
-    set track(OTA_OUT) [expr {$cap_top + 9.53}]
-    set track(OUT)     $track(OTA_OUT)
     set gate_y0   [expr {$cap_top + 10.83}]
-    set ota_x     42.26
+    set track(OTA_OUT) [expr {$gate_y0 + 0.2}]
+    set track(OUT)     $track(OTA_OUT)
+    set ota_x     41.06
 
     set height    [expr {ceil($ring_y2 + 3.9)}]
     set ota_y     [expr {$height - 3.0}]
@@ -346,22 +348,24 @@ proc fb_net::draw {} {
     # ========================================================================
     # Range gates
     # ========================================================================
-    # One row of four groups: the force pair in PMOS then NMOS, the sense
-    # pair likewise, so that OTA_OUT and OUT each span only their own half.
-    # The gates of a group share a tap ring. The PMOS gates are folded with
-    # the range node on the middle strip, between the two gates, so that
-    # it never faces the well or the ring on VDD. Each strip goes down to
-    # its track and each gate up to the driver wiring.
+    # One row: the force pair in PMOS then NMOS, the sense pair likewise,
+    # so that OTA_OUT and OUT each span only their own half. The PMOS gates
+    # are folded with the range node on the middle strip, between the two
+    # gates, so that it never faces the well or the ring on VDD; the two
+    # PMOS of a pair share a ring. Each NMOS has a ring of its own, because
+    # a shared one would put the range strip of one beside the signal strip
+    # of the other. Each strip goes down to its track and each gate up to
+    # the driver wiring.
 
     set x [expr {$ota_x + 3.0}]
-    foreach group {{M2 M4} {M1 M3} {M6 M8} {M5 M7}} {
+    foreach {group gap} {{M2 M4} 1.88 M1 0.6 M3 1.88 {M6 M8} 1.88 M5 0.6 M7 0} {
         foreach name $group {
             set dev($name) [mos $name $x $gate_y0 top]
             set x [expr {$x + [dict get $dev($name) width]}]
         }
-        set x [expr {$x + 1.88}]
+        set x [expr {$x + $gap}]
     }
-    set n_right [expr {$x - 1.88}]
+    set n_right $x
 
     # OUT, the drivers and the enable lanes right of the gates and of C1
     set right_of  [expr {max($c1_right, $n_right)}]
@@ -429,17 +433,18 @@ proc fb_net::draw {} {
     wire_y metal1 $sense_x $sense_y $over_y 0.4
     wire_x metal1 [expr {$vdd_x - 0.4}] [expr {$sense_x + 0.2}] $over_y 0.4
 
-    # Force NMOS ring down to the upper shield
-    set ring_x [expr {[dict get $dev(M1) cx] - [dict get $dev(M1) width] / 2.0}]
-    set ring_y [dict get $dev(M1) bottom]
-    set drop_x [expr {$ring_x - 0.6}]
-    tap_tie $ring_x $ring_y
-    wire_x metal1 $drop_x $ring_x $ring_y 0.35
-    wire_y metal1 $drop_x $shield_high $ring_y 0.3
-    contact via1 $drop_x $shield_high
-
-    # Sense NMOS ring to VSS on its right side
+    # NMOS rings to VSS, M1, M3 and M5 down to the upper shield from the
+    # side away from their neighbour, M7 on its right side to the bar
     set tie_y [expr {$gate_y0 + 1.8}]
+    foreach {name side} {M1 -1 M3 1 M5 -1} {
+        set ring_x [expr {[dict get $dev($name) cx] + $side * [dict get $dev($name) width] / 2.0}]
+        set drop_x [expr {$ring_x + $side * 0.6}]
+        tap_tie $ring_x $tie_y
+        wire_x metal1 $drop_x $ring_x $tie_y 0.35
+        wire_y metal1 $drop_x $shield_high $tie_y 0.3
+        contact via1 $drop_x $shield_high
+    }
+
     tap_tie $n_right $tie_y
     wire_x metal1 [expr {$n_right - 0.1}] [expr {$vss_x + 0.3}] $tie_y 0.6
     box5 metal1 [expr {$vss_x - 0.3}] 0 [expr {$vss_x + 0.3}] [expr {$tie_y + 0.3}]
