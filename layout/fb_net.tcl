@@ -379,15 +379,15 @@ proc fb_net::draw {} {
     set lane_x0   [on_grid [expr {$chain_x0 + $chains_width + 2.0}]]
     set width     [expr {ceil($lane_x0 + 8.3)}]
 
-    # Strip 1, the middle or the right one, to the range node, the others
-    # to the signal
-    foreach {name signal range} {
-        M2 OTA_OUT RNG_LO   M4 OTA_OUT RNG_HI   M1 OTA_OUT RNG_LO   M3 OTA_OUT RNG_HI
-        M6 OUT     RNG_LO   M8 OUT     RNG_HI   M5 OUT     RNG_LO   M7 OUT     RNG_HI
+    # One strip to the range node, the others to the signal. M3 takes its
+    # range node on the left, to keep it off the sense PMOS well.
+    foreach {name signal range strip} {
+        M2 OTA_OUT RNG_LO 1   M4 OTA_OUT RNG_HI 1   M1 OTA_OUT RNG_LO 1   M3 OTA_OUT RNG_HI 0
+        M6 OUT     RNG_LO 1   M8 OUT     RNG_HI 1   M5 OUT     RNG_LO 1   M7 OUT     RNG_HI 1
     } {
         set fingers [dict get $dev($name) fingers]
         for {set k 0} {$k <= $fingers} {incr k} {
-            if {$k == 1} {
+            if {$k == $strip} {
                 lappend reach($range) [strip_to $dev($name) $k $track($range)]
             } else {
                 lappend reach($signal) [strip_to $dev($name) $k $track($signal)]
@@ -448,6 +448,19 @@ proc fb_net::draw {} {
     tap_tie $n_right $tie_y
     wire_x metal1 [expr {$n_right - 0.1}] [expr {$vss_x + 0.3}] $tie_y 0.6
     box5 metal1 [expr {$vss_x - 0.3}] 0 [expr {$vss_x + 0.3}] [expr {$tie_y + 0.3}]
+
+    # VSS on metal1 between the two rings of each NMOS pair, over their
+    # full height, between the range strip of one and the strip of the other
+    foreach {left right} {M1 M3 M5 M7} {
+        set x1 [expr {[dict get $dev($left) cx] + [dict get $dev($left) width] / 2.0}]
+        set x2 [expr {[dict get $dev($right) cx] - [dict get $dev($right) width] / 2.0}]
+        set y1 [dict get $dev($left) bottom]
+        set y2 [dict get $dev($left) top]
+        box5 metal1 [expr {$x1 - 0.1}] $y1 [expr {$x2 + 0.1}] $y2
+        foreach x [list $x1 $x2] {
+            tap_tie $x [expr {($y1 + $y2) / 2.0}]
+        }
+    }
 
     # ========================================================================
     # Gate drivers
