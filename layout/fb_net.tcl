@@ -379,11 +379,13 @@ proc fb_net::draw {} {
     set lane_x0   [on_grid [expr {$chain_x0 + $chains_width + 2.0}]]
     set width     [expr {ceil($lane_x0 + 8.3)}]
 
-    # One strip to the range node, the others to the signal. M3 takes its
-    # range node on the left, to keep it off the sense PMOS well.
+    # One strip to the range node, the others to the signal. The NMOS of
+    # a pair turn their range strips to each other, so that the signal
+    # strips face the rails, and M3 keeps its range node off the sense
+    # PMOS well.
     foreach {name signal range strip} {
         M2 OTA_OUT RNG_LO 1   M4 OTA_OUT RNG_HI 1   M1 OTA_OUT RNG_LO 1   M3 OTA_OUT RNG_HI 0
-        M6 OUT     RNG_LO 1   M8 OUT     RNG_HI 1   M5 OUT     RNG_LO 1   M7 OUT     RNG_HI 1
+        M6 OUT     RNG_LO 1   M8 OUT     RNG_HI 1   M5 OUT     RNG_LO 1   M7 OUT     RNG_HI 0
     } {
         set fingers [dict get $dev($name) fingers]
         for {set k 0} {$k <= $fingers} {incr k} {
