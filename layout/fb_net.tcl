@@ -210,12 +210,14 @@ proc fb_net::draw {} {
     set top_low   [expr {$centre_y + $body + 0.025}]
     set top_high  [expr {$centre_y + $body + 2.13}]
 
-    # IN, then the tracks under the range gates from the bottom up. The
-    # range nodes float in the other range and pass whatever reaches them
-    # on to IN through their Cf, so each lies between two VSS shields, away
-    # from OTA_OUT and OUT. These two share one track, end to end, laid
-    # over the bottom of the gates' rings, so that the range strips leave
-    # the gates beside them for no more than the ring.
+    # IN, then the tracks under the range gates from the bottom up. A range
+    # node floats in the other range and passes whatever reaches it on to
+    # IN through its Cf, so each lies between two VSS shields, away from
+    # OTA_OUT and OUT. These two share one track, end to end, laid over the
+    # bottom rings of the gates, so that a range strip runs beside a signal
+    # strip only inside its gate. ota_x sets the left end of the row so
+    # that its right end, and with it OUT and the enables, stays where the
+    # core takes them.
     set in_y      [expr {$cap_top + 2.1}]
     set track(RNG_HI)  [expr {$cap_top + 5.83}]
     set shield_low     [expr {$cap_top + 6.73}]
@@ -352,10 +354,9 @@ proc fb_net::draw {} {
     # so that OTA_OUT and OUT each span only their own half. The PMOS gates
     # are folded with the range node on the middle strip, between the two
     # gates, so that it never faces the well or the ring on VDD; the two
-    # PMOS of a pair share a ring. Each NMOS has a ring of its own, because
-    # a shared one would put the range strip of one beside the signal strip
-    # of the other. Each strip goes down to its track and each gate up to
-    # the driver wiring.
+    # PMOS of a pair share a ring. Each NMOS has a ring of its own, with
+    # VSS on metal1 between the two of a pair. Each strip goes down to its
+    # track and each gate up to the driver wiring.
 
     set x [expr {$ota_x + 3.0}]
     foreach {group gap} {{M2 M4} 1.88 M1 0.6 M3 1.88 {M6 M8} 1.88 M5 0.6 M7 0} {
@@ -380,9 +381,9 @@ proc fb_net::draw {} {
     set width     [expr {ceil($lane_x0 + 8.3)}]
 
     # One strip to the range node, the others to the signal. The NMOS of
-    # a pair turn their range strips to each other, so that the signal
-    # strips face the rails, and M3 keeps its range node off the sense
-    # PMOS well.
+    # a pair turn their range strips towards the VSS bar between them,
+    # which keeps the range node of M3 off the sense PMOS well and the OUT
+    # via of M7 clear of the bar.
     foreach {name signal range strip} {
         M2 OTA_OUT RNG_LO 1   M4 OTA_OUT RNG_HI 1   M1 OTA_OUT RNG_LO 1   M3 OTA_OUT RNG_HI 0
         M6 OUT     RNG_LO 1   M8 OUT     RNG_HI 1   M5 OUT     RNG_LO 1   M7 OUT     RNG_HI 0
@@ -451,8 +452,7 @@ proc fb_net::draw {} {
     wire_x metal1 [expr {$n_right - 0.1}] [expr {$vss_x + 0.3}] $tie_y 0.6
     box5 metal1 [expr {$vss_x - 0.3}] 0 [expr {$vss_x + 0.3}] [expr {$tie_y + 0.3}]
 
-    # VSS on metal1 between the two rings of each NMOS pair, over their
-    # full height, between the range strip of one and the strip of the other
+    # VSS bar between the two rings of each NMOS pair
     foreach {left right} {M1 M3 M5 M7} {
         set x1 [expr {[dict get $dev($left) cx] + [dict get $dev($left) width] / 2.0}]
         set x2 [expr {[dict get $dev($right) cx] - [dict get $dev($right) width] / 2.0}]
