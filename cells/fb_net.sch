@@ -110,19 +110,19 @@ C {devices/lab_pin.sym} 1120 -890 0 1 {name=l_m1d lab=OTA_OUT}
 C {devices/lab_pin.sym} 1120 -830 0 1 {name=l_m1s lab=RNG_LO}
 C {devices/lab_pin.sym} 1120 -860 0 1 {name=l_m1b lab=VSS}
 T {low Vt, 20/0.15: below 600 Ohm mid-rail at 1.62 V, -40 C} 1140 -870 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -740 0 0 {name=M2 W=40 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -740 0 0 {name=M2 W=40 L=0.35 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1080 -740 0 0 {name=l_m2g lab=flo_off}
 C {devices/lab_pin.sym} 1120 -770 0 1 {name=l_m2s lab=OTA_OUT}
 C {devices/lab_pin.sym} 1120 -710 0 1 {name=l_m2d lab=RNG_LO}
 C {devices/lab_pin.sym} 1120 -740 0 1 {name=l_m2b lab=VDD}
-T {low Vt, 40/0.35: 135 Ohm at 1.4 V, slow, cold} 1140 -750 0 0 0.2 0.2 {}
+T {low Vt, 40/0.35: 135 Ohm at 1.4 V, slow, cold; two fingers, range node on the middle strip} 1140 -750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -600 0 0 {name=M3 W=20 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1080 -600 0 0 {name=l_m3g lab=fhi_on}
 C {devices/lab_pin.sym} 1120 -630 0 1 {name=l_m3d lab=OTA_OUT}
 C {devices/lab_pin.sym} 1120 -570 0 1 {name=l_m3s lab=RNG_HI}
 C {devices/lab_pin.sym} 1120 -600 0 1 {name=l_m3b lab=VSS}
 T {same as low range force gate} 1140 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -480 0 0 {name=M4 W=40 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -480 0 0 {name=M4 W=40 L=0.35 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1080 -480 0 0 {name=l_m4g lab=fhi_off}
 C {devices/lab_pin.sym} 1120 -510 0 1 {name=l_m4s lab=OTA_OUT}
 C {devices/lab_pin.sym} 1120 -450 0 1 {name=l_m4d lab=RNG_HI}
@@ -138,19 +138,19 @@ C {devices/lab_pin.sym} 1120 -330 0 1 {name=l_m5d lab=OUT}
 C {devices/lab_pin.sym} 1120 -270 0 1 {name=l_m5s lab=RNG_LO}
 C {devices/lab_pin.sym} 1120 -300 0 1 {name=l_m5b lab=VSS}
 T {4/0.15: 2.6 kOhm worst with the PMOS, 2 pF pole above 25 MHz} 1140 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -180 0 0 {name=M6 W=12 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -180 0 0 {name=M6 W=12 L=0.35 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1080 -180 0 0 {name=l_m6g lab=slo_off}
 C {devices/lab_pin.sym} 1120 -210 0 1 {name=l_m6s lab=OUT}
 C {devices/lab_pin.sym} 1120 -150 0 1 {name=l_m6d lab=RNG_LO}
 C {devices/lab_pin.sym} 1120 -180 0 1 {name=l_m6b lab=VDD}
-T {12/0.35: carries the upper half of the range} 1140 -190 0 0 0.2 0.2 {}
+T {12/0.35: carries the upper half of the range; two fingers as M2} 1140 -190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -60 0 0 {name=M7 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1080 -60 0 0 {name=l_m7g lab=shi_on}
 C {devices/lab_pin.sym} 1120 -90 0 1 {name=l_m7d lab=OUT}
 C {devices/lab_pin.sym} 1120 -30 0 1 {name=l_m7s lab=RNG_HI}
 C {devices/lab_pin.sym} 1120 -60 0 1 {name=l_m7b lab=VSS}
 T {same as low range sense gate} 1140 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 60 0 0 {name=M8 W=12 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 60 0 0 {name=M8 W=12 L=0.35 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1080 60 0 0 {name=l_m8g lab=shi_off}
 C {devices/lab_pin.sym} 1120 30 0 1 {name=l_m8s lab=OUT}
 C {devices/lab_pin.sym} 1120 90 0 1 {name=l_m8d lab=RNG_HI}

@@ -219,3 +219,30 @@ extracted capacitors out one at a time at tt showed 1.3 dB from 4.25 fF
 between VDD and RNG_LO. In the high range RNG_LO floats with both its gates
 off, and its 2.2 pF Cf passes what reaches it straight to IN. A further
 0.5 dB came from 165 fF between the OTA bias gate line and OTA_OUT.
+
+The four PMOS range gates are now folded into two fingers each with the
+range node on the middle strip, so that it no longer faces the VDD well or
+its ring and its junction to the well is halved, and the range-node tracks
+run between VSS shields. VDD to each range node fell from 4.25 fF and
+4.69 fF to 0.47 fF. In tia_ota the drains of the bias array leave through a
+channel of their own under each row, which took the bias gate line to
+OTA_OUT from 165 fF to 78 fF. The rest is the coupling of each second-stage
+drain strip to its own gate, about 0.05 fF per um of width. The supply row
+now gives -34.5 dB at tt and -32.8 dB at worst (ss_cold_rclow) on the
+extracted core (``signoff run signoff/tia.toml``). The schematic of fb_net
+gives the folded gates two fingers, so its junction areas follow the layout,
+and its supply figure moved from -32.5 dB to -36.3 dB at tt. The junction of
+the off PMOS gate on the floating range node was the main path in the
+schematic as well.
+
+6.4 Crossings on the extracted core
+-----------------------------------
+
+``make crossings`` on the extracted netlists misses no row. Four figures are
+worse there than at the five corners. The OTA gain with OUT at 1.40 V is
+60.4 dB at ff, 85 C, 1.62 V with low passives (62.0 dB at the corners),
+because the second-stage PMOS keeps only about 50 mV above its VSDsat. The
+high-range overshoot is 3.02% at ff, 85 C, 1.62 V with high passives
+(2.86%). The full-scale error is 0.031% there, with OUT at 1.47 V on a
+1.62 V supply (0.0017%). The supply rejection is -31.8 dB at ss, -40 C,
+1.62 V with high passives (-32.8 dB), where the tail has the least margin.

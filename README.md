@@ -28,68 +28,90 @@ DC current, so neither switch resistance enters the gain.
 ## 1. Results
 
 The table below gives every row of the specification with its typical
-figure and its worst corner. All figures are from schematic netlists
-(xschem, with junction areas and estimated wire loads) simulated by
-`signoff run signoff/tia.toml`, except where the run column names
-`signoff sim`. The mismatch rows use 30 fixed-seed samples at tt. No row is
-yet from an extracted layout.
+figure and its worst corner, on the schematic and on the extracted layout.
+The extracted figures come from `signoff run signoff/tia.toml`, in which
+the drawn core (tia_core, with the wiring between its leaves) and its three
+leaves are simulated as Magic extracted them (capacitance only), and the
+trim DAC as its schematic. The schematic figures come from
+`signoff sim signoff/tia.toml BENCH --schematic`, one run for each bench.
+The mismatch rows use 30 fixed-seed samples at tt.
 
-| Row | Limit | tt | Worst (corner) | Run |
-|---|---|---|---|---|
-| ratio | 9.9 to 10.1 | 10.002 | 10.003 (ss_hot_rclow) | signoff run, schematic |
-| ratio, mismatch | 9.9 to 10.1 | | 9.966 to 10.051 (30 samples) | signoff run, schematic |
-| bw_low | ≥ 2 MHz | 3.58 MHz | 2.58 MHz (ff_hot_rchigh) | signoff run, schematic |
-| bw_high (stretch) | ≥ 1 MHz | 1.38 MHz | 1.00 MHz (ff_hot_rchigh) | signoff run, schematic |
-| overshoot_high | ≤ 10% | 0.49% | 4.01% (ss_hot_rclow) | signoff run, schematic |
-| overshoot_low | ≤ 10% | 0.010% | 1.75% (ss_hot_rclow) | signoff run, schematic |
-| offset_trimmed | ≤ 1 mV | 0.18 mV | 0.32 mV (30 samples) | signoff sim trim at tt; signoff run, schematic |
-| offset_trimmed_temp | ≤ 3 mV | 0.42 mV | 0.90 mV (30 samples) | signoff sim trim at tt; signoff run, schematic |
-| offset_sigma (stretch) | ≤ 2 mV | | 1.27 mV (sigma of 30) | signoff run, schematic |
-| bias_shift | ≤ 0.5% | 0.022% | 0.024% (ss_hot_rclow) | signoff run, schematic |
-| noise_high | ≤ 1 pA/√Hz | 0.32 pA/√Hz | 0.38 pA/√Hz (ss_hot_rclow) | signoff run, schematic |
-| supply_current | ≤ 500 µA at tt | 257 µA | | signoff run, schematic |
-| z_high_tt | 196 to 204 kΩ | 199.97 kΩ | | signoff run, schematic |
-| z_low_tt | 19.6 to 20.4 kΩ | 19.99 kΩ | | signoff run, schematic |
-| fullscale_high | ≤ 0.5% | 0.0004% | 0.0009% (ss_hot_rchigh) | signoff run, schematic |
-| fullscale_low | ≤ 0.5% | 0.0005% | 0.0018% (ss_hot_rclow) | signoff run, schematic |
-| pm_high | ≥ 45° | 69.8° | 61.7° (ss_hot_rclow) | signoff run, schematic |
-| pm_low | ≥ 45° | 66.7° | 56.9° (ss_hot_rclow) | signoff run, schematic |
-| startup | ≤ 10 µs | 0 µs | 0 µs (every corner) | signoff run, schematic |
-| model_bw_high, model_bw_low | ≤ 10% | | | not built |
-| logic and flow rows | | | | not built |
+| Row | Limit | Schematic tt | Schematic worst (corner) | Extracted tt | Extracted worst (corner) |
+|---|---|---|---|---|---|
+| ratio | 9.9 to 10.1 | 10.001 | 10.002 (ss_hot_rclow) | 10.001 | 10.002 (ss_hot_rclow) |
+| ratio, mismatch | 9.9 to 10.1 | | 9.980 to 10.025 | | 9.978 to 10.020 |
+| bw_low | ≥ 2 MHz | 4.34 MHz | 3.14 MHz (ff_hot_rchigh) | 4.13 MHz | 3.01 MHz (ff_hot_rchigh) |
+| bw_high (stretch) | ≥ 1 MHz | 1.84 MHz | 1.33 MHz (ff_hot_rchigh) | 1.72 MHz | 1.25 MHz (ff_hot_rchigh) |
+| overshoot_high | ≤ 10% | 0.49% | 3.70% (ss_hot_rclow) | 0.22% | 2.86% (ss_hot_rclow) |
+| overshoot_low | ≤ 10% | 0.0005% | 0.57% (ss_hot_rclow) | 0% | 0.32% (ss_hot_rclow) |
+| offset_trimmed | ≤ 1 mV | 0.007 mV | 0.165 mV (30 samples) | 0.0002 mV | 0.142 mV (30 samples) |
+| offset_trimmed_temp | ≤ 3 mV | 0.29 mV | 0.77 mV (30 samples) | 0.28 mV | 0.73 mV (30 samples) |
+| offset_sigma (stretch) | ≤ 2 mV | | 1.05 mV (sigma of 30) | | 0.94 mV (sigma of 30) |
+| bias_shift | ≤ 0.5% | 0.022% | 0.024% (ss_cold_rclow) | 0.022% | 0.024% (ss_cold_rclow) |
+| noise_high | ≤ 1 pA/√Hz | 0.30 pA/√Hz | 0.35 pA/√Hz (ss_hot_rclow) | 0.30 pA/√Hz | 0.35 pA/√Hz (ss_hot_rclow) |
+| supply_current | ≤ 500 µA at tt | 256 µA | | 256 µA | |
+| z_high_tt | 196 to 204 kΩ | 199.97 kΩ | | 199.97 kΩ | |
+| z_low_tt | 19.6 to 20.4 kΩ | 19.99 kΩ | | 19.99 kΩ | |
+| fullscale_high | ≤ 0.5% | 0.0005% | 0.0005% (ss_hot_rclow) | 0.0004% | 0.0006% (ss_hot_rchigh) |
+| fullscale_low | ≤ 0.5% | 0.0006% | 0.0017% (ss_hot_rclow) | 0.0006% | 0.0017% (ss_hot_rclow) |
+| pm_high | ≥ 45° | 73.5° | 63.8° (ss_hot_rclow) | 74.0° | 64.5° (ss_hot_rclow) |
+| pm_low | ≥ 45° | 73.1° | 59.2° (ss_hot_rclow) | 72.2° | 58.5° (ss_hot_rclow) |
+| startup | ≤ 10 µs | 0 µs | 0 µs (every corner) | 0 µs | 0 µs (every corner) |
+| model_bw_high, model_bw_low | ≤ 10% | | | | not built |
+| logic and flow rows | | | | | not built |
 
-At tt the offset at code 16 is 0.18 mV, which includes half of the 0.60 mV
-trim step, and the best code is 16
-(`signoff sim signoff/tia.toml trim --corner tt`). The start-up row reads
-0 µs because OUT reaches its expected level 6.4 µs into the 10 µs supply
-ramp at tt, before the ramp ends.
+The trimmed offsets at tt are taken at the best code of the nominal
+channel, code 16 (`signoff sim signoff/tia.toml trim --corner tt`, with and
+without `--schematic`). The trim step is 0.33 mV at the input, and the raw
+offset at code 16 spans -1.66 to 2.10 mV over the 30 schematic samples. The
+start-up row reads 0 µs because OUT reaches its expected level before the
+10 µs supply ramp ends. The phase-margin rows are the worst of zero, 50% and
+90% of full scale.
 
 The bias bench also prints the shift that a gate voltage sent from the
 reference would give for the same 10 mV ground offset, from a copy of the
 mirror fed that way in the same deck. At tt it is 18.7%, against 0.022% for
-the current-mode receiver (`signoff sim signoff/tia.toml bias --corner tt`).
+the current-mode receiver (extracted, `signoff sim signoff/tia.toml bias
+--corner tt`).
 
 The project adds rows of its own, which hold at every corner in the same
-run:
+runs:
 
-| Row | Limit | Worst (corner) |
-|---|---|---|
-| startup_level, output after start-up against VREF + I·Z of a replica | ≤ 10 mV | 0.48 mV (ff_hot_rchigh) |
-| ota_gain_high, OTA gain with its output at 1.40 V | ≥ 60 dB | 60.4 dB (ss_hot_rclow) |
-| force_switch, force gate at OTA_OUT = 1.4 V | ≤ 500 Ω | 175 Ω (ss_hot_rclow) |
-| sense_switch, sense gate from VREF to 1.4 V | ≤ 5 kΩ | 2.55 kΩ (ss_cold_rclow) |
-| trim_monotonic, smallest trim DAC step | ≥ 0.5 LSB | 0.979 LSB (ss_cold_rclow) |
+| Row | Limit | Schematic worst (corner) | Extracted worst (corner) |
+|---|---|---|---|
+| psrr_1m, \|OUT/VDD\| at 1 MHz, worse range | ≤ -30 dB | -34.2 dB (ss_cold_rclow) | -32.8 dB (ss_cold_rclow) |
+| pair_margin, input pair VSD above VSDsat | ≥ 50 mV | 383 mV (ss_hot_rclow) | 380 mV (ss_hot_rclow) |
+| tail_margin, tail VSD above VSDsat | ≥ 50 mV | 129 mV (ss_cold_rclow) | 131 mV (ss_cold_rclow) |
+| ota_gain_high, OTA gain with its output at 1.40 V | ≥ 60 dB | 62.0 dB (ss_hot_rclow) | 62.0 dB (ss_hot_rclow) |
+| in_coupling, IN to nets other than its own devices | ≤ 5 fF | | 2.50 fF |
+| startup_level, output after start-up against VREF + I·Z of a replica | ≤ 10 mV | 0.45 mV (ss_hot_rchigh) | 0.46 mV (ss_hot_rchigh) |
+| force_switch, force gate at OTA_OUT = 1.4 V | ≤ 500 Ω | 175 Ω (ss_hot_rchigh) | 164 Ω (ss_hot_rchigh) |
+| sense_switch, sense gate from VREF to 1.4 V | ≤ 5 kΩ | 2.56 kΩ (ss_cold_rclow) | 2.56 kΩ (ss_cold_rclow) |
+| trim_monotonic, smallest trim DAC step | ≥ 0.5 LSB | 0.964 LSB (ss_cold_rclow) | schematic DAC |
+| trim_monotonic_mismatch, the same over 30 samples | ≥ 0.5 LSB | 0.585 LSB | schematic DAC |
+
+The drawn core passes `signoff run signoff/core.toml` (SIGNOFF PASS): zero
+DRC errors in Magic and KLayout for tia_core and each leaf, an LVS match for
+each, and a range ratio of 10.001 to 10.002 on tia_core alone at the five
+corners. tia_core is 301 by 208 µm (62,608 µm²). The layout below is drawn
+from the built GDS by `make plots`.
+
+![Core layout](doc/plots/tia_core_layout.png)
 
 The block and channel benches were also run once at four crossings outside
-the locked corners (`make crossings`): ff at 85 C and 1.62 V with high and
-with low passives, ff at −40 C and 1.98 V with low passives, and ss at
-−40 C and 1.62 V with high passives. Every row holds there except the OTA
-gain with OUT at 1.40 V, which is 54 to 55 dB at ff, 85 C, 1.62 V. That
-case is listed in `signoff/pending`.
+the locked corners on the extracted netlists (`make crossings`): ff at 85 C
+and 1.62 V with high and with low passives, ff at -40 C and 1.98 V with low
+passives, and ss at -40 C and 1.62 V with high passives. No row is missed
+there. The cases worse than the five corners are the OTA gain with OUT at
+1.40 V (60.4 dB at ff, 85 C, 1.62 V, low passives), where the second-stage
+PMOS has about 50 mV above its VSDsat, the high-range overshoot (3.02% at
+ff, 85 C, 1.62 V, high passives), the full-scale error (0.031% there, with
+OUT at 1.47 V on a 1.62 V supply) and the supply rejection at ss, -40 C,
+high passives (-31.8 dB), where the tail has the least margin.
 
 The plots below show the typical response of both ranges. They come from
-the wave bench at tt on the schematic netlists, drawn by `make plots`
-(which needs gnuplot, Debian package gnuplot-nox).
+the wave bench at tt on the extracted core, drawn by `make plots` (which
+needs gnuplot, Debian package gnuplot-nox).
 
 ![Step response at tt](doc/plots/step_tt.png)
 
