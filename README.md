@@ -157,12 +157,23 @@ referred to VSS.
 
 ## 4. Files
 
-The leaf cells are xschem schematics in `cells/`. `bias_rx.sch`,
-`tia_ota.sch` and `trim_dac.sch` are typed out by `cells/leaves.tcl`, which
-carries the reason for each size. `fb_net.sch`, `tia_core.spice` and
-`tia_channel.spice` are hand-written. The benches in `benches/` are plain
-ngspice decks around `benches/fixture.spice`, and the trim search is a Tcl
-command bench (`benches/trim.tcl`).
+The leaf cells are xschem schematics in `cells/`. `bias_rx.sch` and
+`trim_dac.sch` are typed out by `cells/leaves.tcl`, which carries the
+reason for each size. `tia_ota.sch`, `fb_net.sch`, `tia_core.spice` and
+`tia_channel.spice` are hand-written. The schematics of the drawn cells and
+tia_core.spice hold no estimated wire loads, because they are the LVS
+references; the loads between the core and the trim DAC stay in
+tia_channel.spice.
+
+The layout is drawn by Magic in batch from `layout/`: one script for each
+leaf (`bias_rx.tcl`, `tia_ota.tcl`, `fb_net.tcl`), each with its size table
+at the top, and `tia_core.tcl`, which places the three leaves in a row and
+draws the wiring and ports between them. All devices come from the kit's
+generators. `make layout` writes the GDS files into `build/gds/`, and
+`layout/plot.py` draws the layout plot. The benches in `benches/` are plain
+ngspice decks around `benches/fixture.spice`, and the commands in
+`benches/*.tcl` write and run their own decks around the netlist that
+signoff gives them.
 
 ## 5. Benches
 
@@ -170,19 +181,24 @@ Each bench prints its figures as `name = value` in the units of the limits
 file. The error figures are magnitudes: fs_error_high_pct, fs_error_low_pct,
 offset_trimmed_mv, offset_temp_mv and shift_pct can never pass a one-sided
 row by their sign. offset_raw_mv is signed, so that its sigma over the
-samples is the true sigma.
+samples is the true sigma. The channel benches instantiate tia_channel, so
+they run on the extracted core; the block benches (ota, switch, loop, bias)
+take the leaves extracted on their own.
 
 | Bench | Figures | Method |
 |---|---|---|
 | dc | z_high_kohm, z_low_kohm, ratio, fs_error_*_pct | operating points at 10% and 50% of full scale, then 1 V over the measured Z |
+| core | ratio | as dc, on tia_core alone with the trim DAC's currents from two equal sources (core configuration) |
 | ac | bw_high_mhz, bw_low_mhz | AC current into IN, gain at OUT against 1 kHz |
 | step | overshoot_*_pct, os_pct_* per edge | 10% steps up and down from 0%, 45% and 90% of full scale, 10 ns edges |
-| loop | pm_high_deg, pm_low_deg | Tian probe at OTA_OUT |
+| loop | pm_high_deg, pm_low_deg | double injection at OTA_OUT at 0%, 50% and 90% of full scale, worst of the three |
 | noise | in_high_pa | .noise referred to the detector source at 100 kHz |
+| psrr | psrr_1m_db and each range at 100 kHz and 1 MHz | AC on VDD, OUT against the local VSS, zero input |
 | supply | idd_ua | VDD current in a transient, worst of both ranges at zero and full scale |
-| bias | shift_pct, gate_shift_pct | separate leaves, ammeters in IB_OTA and IB_DAC, tail and second-stage drain currents read by device name, ground shift of 0 and ±10 mV |
+| bias (command) | shift_pct, gate_shift_pct | separate leaves, ammeters in IB_OTA and IB_DAC, and in the drains of the OTA's tail and second-stage sources, found through their nets; ground shift of 0 and ±10 mV |
 | startup | settle_us, final_error_mv | 10 µs VDD ramp at half of full scale, OUT against VREF plus I times a replica of the feedback units |
 | trim (command) | offset_raw_mv, offset_trimmed_mv, offset_temp_mv, best_code | all 32 codes at 27 C in the high range at zero input, then the best code at −40 C and 85 C |
-| ota | gain_hi_db and block figures | OTA alone with a servo loop |
-| switch | force_1v4_ohm, sense_max_ohm | fb_net alone, OTA_OUT swept from 0.3 V to 1.4 V, 2 µA and 20 µA through the high and low range |
+| coupling (command) | in_coupling_ff | extracted tia_core, capacitance from IN to every net that is no terminal of a device on IN |
+| ota (command) | gain_hi_db, pair_margin_mv, tail_margin_mv and block figures | OTA alone with a servo loop, operating points of devices found through their nets |
+| switch | force_1v4_ohm, force_max_ohm, sense_max_ohm | fb_net alone, OTA_OUT swept from 0.3 V to 1.4 V, 2 µA and 20 µA through the high and low range |
 | dac | min_step_lsb and block figures | trim DAC alone, every code |
