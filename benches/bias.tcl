@@ -117,16 +117,10 @@ proc bias::main {root} {
 
     set figures [deck::run bias_probed "bias currents" \
         [bias::probed $text tia_ota tia_ota_probed $groups] \
-        [deck::body [file join $root benches bias.sp] {}]]
-    if {[lsearch -regexp $figures {^shift_pct = }] < 0} {
-        error "the bias deck printed no shift_pct"
-    }
+        [deck::body [file join $root benches bias.sp] {}] shift_pct]
     puts [join $figures \n]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {bias::main $root} message]} {
-        puts stderr "bias: $message"
-        exit 1
-    }
+    deck::command bias {bias::main $root}
 }

@@ -27,8 +27,9 @@ proc deck::body {path substitutions} {
 }
 
 # Writes NAME.sp in the run folder with the signoff header and netlist, the
-# extra subcircuits and the bench body, runs it, and returns its figures
-proc deck::run {name title extra body} {
+# extra subcircuits and the bench body, runs it, and returns its figures,
+# which must include REQUIRED
+proc deck::run {name title extra body required} {
     set directory [deck::environment SIGNOFF_DIR]
     set header [file normalize [deck::environment SIGNOFF_HEADER]]
     set cells [file normalize [deck::environment SIGNOFF_NETLIST]]
@@ -59,7 +60,11 @@ proc deck::run {name title extra body} {
         error "ngspice reported: $line"
     }
 
-    return [deck::figures $output]
+    set figures [deck::figures $output]
+    if {[lsearch -glob $figures "$required = *"] < 0} {
+        error "the $name deck printed no $required"
+    }
+    return $figures
 }
 
 # Echoed figures and measures of an ngspice log as "name = value", the
@@ -70,4 +75,13 @@ proc deck::figures {output} {
         lappend figures "$name = $value"
     }
     return $figures
+}
+
+# Runs a command bench's main procedure, and exits 1 with its message when
+# anything fails, so that signoff sees the failure
+proc deck::command {name script} {
+    if {[catch {uplevel #0 $script} message]} {
+        puts stderr "$name: $message"
+        exit 1
+    }
 }

@@ -41,16 +41,10 @@ proc ota::main {root} {
         puts "$role device: $path"
     }
     set figures [deck::run ota "ota open loop" "" \
-        [deck::body [file join $root benches ota.sp] $paths]]
-    if {[lsearch -regexp $figures {^gain_hi_db = }] < 0} {
-        error "the ota deck printed no gain_hi_db"
-    }
+        [deck::body [file join $root benches ota.sp] $paths] gain_hi_db]
     puts [join $figures \n]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {ota::main $root} message]} {
-        puts stderr "ota: $message"
-        exit 1
-    }
+    deck::command ota {ota::main $root}
 }

@@ -270,11 +270,7 @@ proc bias_rx::draw {} {
         IBIAS  metal2 [list 3.9 0 4.9 1.2] \
         IB_OTA metal2 [list [expr {$width - 1.2}] [expr {$y1 - 0.4}] $width [expr {$y2 + 0.4}]] \
         IB_DAC metal2 [list [expr {[lindex $dac_x 0] - 0.3}] 0 [expr {[lindex $dac_x 1] + 0.3}] 1.2]]
-    set index 0
-    foreach {name layer box} $ports {
-        set box [lmap value $box {expr {round($value * 200) / 200.0}}]
-        pin $name $layer {*}$box [incr index]
-    }
+    pins $ports
 
     cell_size bias_rx $width $height
     cell_end bias_rx

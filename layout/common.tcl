@@ -62,6 +62,16 @@ proc pin {name layer x1 y1 x2 y2 index} {
     set port_layer($current_cell,$name) $layer
 }
 
+# Ports from a list of name, layer and box, numbered in list order, each box
+# put on the 5 nm grid
+proc pins {ports} {
+    set index 0
+    foreach {name layer box} $ports {
+        set box [lmap value $box {expr {round($value * 200) / 200.0}}]
+        pin $name $layer {*}$box [incr index]
+    }
+}
+
 # Cell outline for the level above, in um
 proc cell_size {name width height} {
     global size_of

@@ -664,11 +664,7 @@ proc tia_ota::draw {} {
         IB     metal2 $ib_pin \
         TRIM_A metal2 [list [expr {[lindex $trim_a_x 0] - 0.2}] 0 [expr {[lindex $trim_a_x 1] + 0.2}] 1.2] \
         TRIM_B metal2 [list [expr {[lindex $trim_b_x 0] - 0.2}] 0 [expr {[lindex $trim_b_x 1] + 0.2}] 1.2]]
-    set index 0
-    foreach {name layer box} $ports {
-        set box [lmap value $box {expr {round($value * 200) / 200.0}}]
-        pin $name $layer {*}$box [incr index]
-    }
+    pins $ports
 
     cell_size tia_ota $cell_width $cell_height
     cell_end tia_ota

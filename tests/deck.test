@@ -35,7 +35,7 @@ test run-no-environment {running without the run folder fails} -body {
     foreach {name value} $saved {
         unset ::env($name)
     }
-    set status [catch {deck::run probe "probe" "" ""} message]
+    set status [catch {deck::run probe "probe" "" "" figure} message]
     array set ::env $saved
     list $status $message
 } -result {1 {SIGNOFF_DIR is not set}}
