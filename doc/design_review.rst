@@ -81,9 +81,9 @@ it. No limit was eased.
      - OTA noise term and trim range slips: 0.19 pA/rtHz at 30 nV/rtHz, and
        a 0.5 mV step spans only +-7.75 mV.
      - cosmetic
-     - OTA noise ceiling about 130 nV/rtHz. Trim step near 0.6 mV. The
-       steering DAC has no zero code, so offset_raw_mv at code 16 holds half
-       a step.
+     - OTA noise ceiling about 130 nV/rtHz. Trim step near 0.6 mV, and
+       0.33 mV (+-5.3 mV) since the OTA's gm1 rose to 340 uS. The steering
+       DAC has no zero code, so offset_raw_mv at code 16 holds half a step.
      - noise bench at every corner, trim bench
 
 2. Second review of the plan
