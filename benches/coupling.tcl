@@ -4,12 +4,10 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches netlist.tcl]
+source [file join $root benches deck.tcl]
 
 proc main {} {
-    if {![info exists ::env(SIGNOFF_NETLIST)] || $::env(SIGNOFF_NETLIST) eq ""} {
-        error "SIGNOFF_NETLIST is not set"
-    }
-    set text [netlist::read_file $::env(SIGNOFF_NETLIST)]
+    set text [netlist::read_file [deck::environment SIGNOFF_NETLIST]]
 
     set body [netlist::subcircuit $text tia_core]
     if {[llength [dict get $body capacitors]] == 0} {
@@ -29,7 +27,4 @@ proc main {} {
     puts "in_coupling_nets = [llength $shares]"
 }
 
-if {[catch main message]} {
-    puts stderr "coupling: $message"
-    exit 1
-}
+deck::command coupling main

@@ -54,12 +54,11 @@ proc rect {layer x1 y1 x2 y2} {
 # A labelled port on metal; index gives the port order. The box is kept in
 # port_box(CELL,NAME) for the level above.
 proc pin {name layer x1 y1 x2 y2 index} {
-    global current_cell port_box port_layer
+    global current_cell port_box
     rect $layer $x1 $y1 $x2 $y2
     label $name c $layer
     port make $index
     set port_box($current_cell,$name) [list $x1 $y1 $x2 $y2]
-    set port_layer($current_cell,$name) $layer
 }
 
 # Ports from a list of name, layer and box, numbered in list order, each box
@@ -86,7 +85,6 @@ proc cell_size {name width height} {
 # corner at x y, and returns the instance's bounding box in um
 proc device {model name x y parameters} {
     box ${x}um ${y}um ${x}um ${y}um
-    set before [cellname list children]
     magic::gencell sky130::sky130_fd_pr__$model $name {*}$parameters
     select cell $name
     set values [box values]
