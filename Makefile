@@ -8,9 +8,9 @@ NETLISTS   := $(patsubst cells/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 GENERATED  := bias_rx trim_dac
 CONFIG     := signoff/tia.toml
 
-.PHONY: all netlists schematics layout typical test signoff crossings plots clean
+.PHONY: all netlists schematics layout logic typical test signoff crossings plots clean
 
-all: netlists schematics layout
+all: netlists schematics layout logic
 
 # ============================================================================
 # Netlists
@@ -62,6 +62,17 @@ build/gds/tia_core.gds: layout/tia_core.tcl layout/common.tcl $(LEAVES:%=layout/
 	@rm -f $@
 	echo 'source layout/tia_core.tcl; quit -noprompt' | $(MAGIC) > build/layout/tia_core.log 2>&1
 	@test -s $@ || { tail -20 build/layout/tia_core.log; exit 1; }
+
+# ============================================================================
+# Range control, mapped on sky130hd cells for the transistor runs
+# ============================================================================
+
+logic: build/logic/range_ctrl.v
+
+build/logic/range_ctrl.v: rtl/range_ctrl.sv rtl/synth.tcl
+	@mkdir -p build/logic
+	yosys -q -l build/logic/synth.log -c rtl/synth.tcl
+	@test -s $@
 
 # ============================================================================
 # Runs

@@ -1,0 +1,93 @@
+// ----------------------------------------------------------------------------
+// range_ctrl.sv : make-before-break range sequencer
+// ----------------------------------------------------------------------------
+
+module range_ctrl #(
+    parameter int SETTLE_CYCLES = 30
+) (
+    input  logic CLK,
+    input  logic RST_N,
+    input  logic RANGE,
+    output logic FHI,
+    output logic FLO,
+    output logic SHI,
+    output logic SLO,
+    output logic READY
+);
+
+    typedef enum logic [2:0] {
+        CLOSE  = 3'd0,
+        SENSE  = 3'd1,
+        OPEN   = 3'd2,
+        SETTLE = 3'd3,
+        DONE   = 3'd4
+    } phase_t;
+
+    localparam int COUNT_BITS = $clog2(SETTLE_CYCLES + 1);
+
+    logic                  range_meta;
+    logic                  range_sync;
+    logic                  target;
+    phase_t                phase;
+    logic [COUNT_BITS-1:0] count;
+
+    // RANGE synchroniser
+    always_ff @(posedge CLK or negedge RST_N) begin
+        if (!RST_N) begin
+            range_meta <= 1'b0;
+            range_sync <= 1'b0;
+        end else begin
+            range_meta <= RANGE;
+            range_sync <= range_meta;
+        end
+    end
+
+    // Sequence
+    // Any change of the synchronised request restarts at CLOSE, which only
+    // closes switches, so one force switch stays closed through a restart.
+    always_ff @(posedge CLK or negedge RST_N) begin
+        if (!RST_N) begin
+            target <= 1'b0;
+            phase  <= SETTLE;
+            count  <= '0;
+            FHI    <= 1'b0;
+            FLO    <= 1'b1;
+            SHI    <= 1'b0;
+            SLO    <= 1'b1;
+            READY  <= 1'b0;
+        end else if (range_sync != target) begin
+            target <= range_sync;
+            phase  <= CLOSE;
+            READY  <= 1'b0;
+        end else begin
+            unique case (phase)
+                CLOSE: begin
+                    if (target) FHI <= 1'b1;
+                    else        FLO <= 1'b1;
+                    phase <= SENSE;
+                end
+                SENSE: begin
+                    SHI   <= target;
+                    SLO   <= !target;
+                    phase <= OPEN;
+                end
+                OPEN: begin
+                    if (target) FLO <= 1'b0;
+                    else        FHI <= 1'b0;
+                    count <= '0;
+                    phase <= SETTLE;
+                end
+                SETTLE: begin
+                    // READY rises at the edge SETTLE_CYCLES after the opening
+                    if (count == COUNT_BITS'(SETTLE_CYCLES - 1)) begin
+                        READY <= 1'b1;
+                        phase <= DONE;
+                    end
+                    count <= count + 1'b1;
+                end
+                default: phase <= DONE;
+            endcase
+        end
+    end
+
+endmodule
