@@ -8,7 +8,8 @@ NETLISTS   := $(patsubst cells/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 GENERATED  := bias_rx trim_dac
 CONFIG     := signoff/tia.toml
 
-.PHONY: all netlists schematics layout logic typical test signoff crossings plots clean
+.PHONY: all netlists schematics layout logic typical test signoff crossings plots \
+        schematic-results datasheet clean
 
 all: netlists schematics layout logic
 
@@ -102,6 +103,20 @@ crossings: all
 plots: all
 	tclsh benches/plots.tcl
 	$(PYTHON_EXE) layout/plot.py build/gds/tia_core.gds doc/plots/tia_core_layout.png 900
+
+# ============================================================================
+# Datasheet
+# ============================================================================
+
+# Schematic column: every bench with a row, the drawn cells as schematics
+SCHEMATIC_BENCHES := dc ac step loop noise supply bias startup trim ota dac switch psrr
+
+schematic-results: all
+	signoff sim $(CONFIG) $(SCHEMATIC_BENCHES) --schematic -j 4 --out build/schematic
+
+# Generated tables and offset plot, from the last whole sign-off runs
+datasheet:
+	tclsh benches/datasheet.tcl build/signoff/tia build/schematic build/signoff/core
 
 clean:
 	rm -rf build

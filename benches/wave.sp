@@ -41,5 +41,33 @@ let z_low_kohm = mag(v(out_l)) / 1e3
 wrdata wave_ac.dat z_high_kohm z_low_kohm
 let ac_points = length(frequency)
 echo "ac_points = $&ac_points"
+
+* Supply rejection, OUT against the local ground
+alter @iph_h[acmag] = 0
+alter @iph_l[acmag] = 0
+alter @vdd[acmag] = 1
+save v(out_h) v(out_l) v(vssl_h) v(vssl_l)
+ac dec 20 1e3 10e6
+let psrr_high_db = vdb(out_h, vssl_h)
+let psrr_low_db = vdb(out_l, vssl_l)
+wrdata wave_psrr.dat psrr_high_db psrr_low_db
+let psrr_points = length(frequency)
+echo "psrr_points = $&psrr_points"
+
+* Input current noise, referred to each detector source
+alter @vdd[acmag] = 0
+delete all
+* Each noise run leaves its spectrum one plot before the integrated one
+noise v(out_h, vssl_h) iph_h dec 10 1e3 10e6
+setplot previous
+let in_high_pa = inoise_spectrum*1e12
+set high_plot = $curplot
+noise v(out_l, vssl_l) iph_l dec 10 1e3 10e6
+setplot previous
+let in_low_pa = inoise_spectrum*1e12
+let in_high_pa = {$high_plot}.in_high_pa
+wrdata wave_noise.dat in_high_pa in_low_pa
+let noise_points = length(frequency)
+echo "noise_points = $&noise_points"
 .endc
 .end

@@ -54,13 +54,11 @@ module range_ctrl #(
             FLO    <= 1'b1;
             SHI    <= 1'b0;
             SLO    <= 1'b1;
-            READY  <= 1'b0;
         end else if (range_sync != target) begin
             target <= range_sync;
             phase  <= CLOSE;
-            READY  <= 1'b0;
         end else begin
-            unique case (phase)
+            case (phase)
                 CLOSE: begin
                     if (target) FHI <= 1'b1;
                     else        FLO <= 1'b1;
@@ -78,15 +76,28 @@ module range_ctrl #(
                     phase <= SETTLE;
                 end
                 SETTLE: begin
-                    // READY rises at the edge SETTLE_CYCLES after the opening
-                    if (count == COUNT_BITS'(SETTLE_CYCLES - 1)) begin
-                        READY <= 1'b1;
+                    // READY follows DONE one edge later, so it rises exactly
+                    // SETTLE_CYCLES edges after the opening
+                    if (count == COUNT_BITS'(SETTLE_CYCLES - 2)) begin
                         phase <= DONE;
                     end
                     count <= count + 1'b1;
                 end
                 default: phase <= DONE;
             endcase
+        end
+    end
+
+    // READY
+    // The pin and both synchroniser stages are compared with the applied
+    // range as well, so READY falls at the first edge after RANGE changes
+    // and stays low until the change has passed the synchroniser.
+    always_ff @(posedge CLK or negedge RST_N) begin
+        if (!RST_N) begin
+            READY <= 1'b0;
+        end else begin
+            READY <= phase == DONE && range_sync == target &&
+                     range_meta == target && RANGE == target;
         end
     end
 

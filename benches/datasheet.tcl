@@ -1,0 +1,274 @@
+# ----------------------------------------------------------------------------
+# datasheet.tcl : results tables and offset plot of the datasheet
+# ----------------------------------------------------------------------------
+# Run as: tclsh benches/datasheet.tcl EXTRACTED SCHEMATIC CORE, each the out
+# folder of a signoff run or sim. Writes doc/results.rst and
+# doc/plots/offset_trim.png, both generated.
+
+namespace eval datasheet {}
+
+# Rows of a signoff spec/table.md, as dicts keyed by the header's words
+proc datasheet::read_table {path} {
+    if {![file exists $path]} {
+        error "no results table: $path"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+
+    set header [datasheet::cells [lindex $lines 0]]
+    if {[lrange $header 0 2] ne {Row Limit Worst} || [lsearch $header Status] < 0} {
+        error "not a results table: $path"
+    }
+    set rows {}
+    foreach line [lrange $lines 2 end] {
+        set cells [datasheet::cells $line]
+        if {[llength $cells] != [llength $header]} {
+            error "garbled row in $path: $line"
+        }
+        set row {}
+        foreach key $header value $cells {
+            dict set row [string tolower $key] $value
+        }
+        lappend rows $row
+    }
+    if {[llength $rows] == 0} {
+        error "results table has no rows: $path"
+    }
+    return $rows
+}
+
+proc datasheet::cells {line} {
+    set line [string trim $line]
+    if {[string index $line 0] ne "|" || [string index $line end] ne "|"} {
+        error "not a table line: $line"
+    }
+    set cells {}
+    foreach cell [split [string range $line 1 end-1] |] {
+        lappend cells [string trim $cell]
+    }
+    return $cells
+}
+
+# Every "NAME = VALUE" of FIGURE in the logs of one bench, as a dict from
+# the run's folder name (corner or sample) to the value
+proc datasheet::bench_figure {directory bench log figure} {
+    set runs [glob -nocomplain -type d -directory [file join $directory spec $bench] *]
+    if {[llength $runs] == 0} {
+        error "no runs of the $bench bench in $directory"
+    }
+    set values {}
+    foreach run [lsort -dictionary $runs] {
+        set path [file join $run $log]
+        if {![file exists $path]} {
+            error "no $log in $run"
+        }
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+        if {![regexp -line "^$figure = (\\S+)\$" $text -> value] || ![string is double -strict $value]} {
+            error "no figure $figure in $path"
+        }
+        dict set values [file tail $run] $value
+    }
+    return $values
+}
+
+# Largest or smallest value of a dict, with its key
+proc datasheet::worst {values sense} {
+    set best_key ""
+    dict for {key value} $values {
+        if {$best_key eq "" || ($sense eq "max" && $value > $best) || ($sense eq "min" && $value < $best)} {
+            set best_key $key
+            set best $value
+        }
+    }
+    if {$best_key eq ""} {
+        error "no values to take the worst of"
+    }
+    return [list $best $best_key]
+}
+
+# Sample standard deviation
+proc datasheet::sigma {values} {
+    set count [llength $values]
+    if {$count < 2} {
+        error "a sigma needs at least two values"
+    }
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $mean)**2}]
+    }
+    return [expr {sqrt($sum / ($count - 1))}]
+}
+
+proc datasheet::figure {value where} {
+    if {$value eq ""} {
+        return "not run"
+    }
+    if {$where eq ""} {
+        return $value
+    }
+    return "$value ($where)"
+}
+
+# One list-table of the rows, the schematic and model columns joined by row
+proc datasheet::results_table {extracted schematic model} {
+    set schematic_rows {}
+    foreach row $schematic {
+        dict set schematic_rows [dict get $row row] $row
+    }
+    set lines {}
+    lappend lines ".. list-table::" "   :header-rows: 1" "   :widths: 34 16 8 18 18 14 10" ""
+    lappend lines "   * - Row" "     - Limit" "     - Unit" "     - Schematic" "     - Extracted" "     - Model" "     - Status"
+    foreach row $extracted {
+        set about [dict get $row row]
+        set schematic_figure "not run"
+        if {[dict exists $schematic_rows $about]} {
+            set other [dict get $schematic_rows $about]
+            set schematic_figure [datasheet::figure [dict get $other worst] [dict get $other where]]
+        }
+        set model_figure ""
+        if {[dict exists $model $about]} {
+            set model_figure [dict get $model $about]
+        }
+        lappend lines "   * - $about" \
+            "     - [dict get $row limit]" \
+            "     - [dict get $row unit]" \
+            "     - $schematic_figure" \
+            "     - [datasheet::figure [dict get $row worst] [dict get $row where]]" \
+            "     - $model_figure" \
+            "     - [dict get $row status]"
+    }
+    return [join $lines \n]
+}
+
+# Two-column table of name and figure
+proc datasheet::figure_table {title rows} {
+    set lines [list ".. list-table::" "   :header-rows: 1" "   :widths: 60 40" ""]
+    lappend lines "   * - $title" "     - Worst figure"
+    foreach {name figure} $rows {
+        lappend lines "   * - $name" "     - $figure"
+    }
+    return [join $lines \n]
+}
+
+proc datasheet::write {path text} {
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+}
+
+# ============================================================================
+# Datasheet files
+# ============================================================================
+
+proc datasheet::main {extracted schematic core} {
+    set rows [datasheet::read_table [file join $extracted spec table.md]]
+    set schematic_rows [datasheet::read_table [file join $schematic spec table.md]]
+    set core_rows [datasheet::read_table [file join $core spec table.md]]
+
+    # Model bandwidths, lowest over the corners
+    set model {}
+    foreach {about figure} {
+        "low-range -3 dB bandwidth"  bw_low_model_mhz
+        "high-range -3 dB bandwidth" bw_high_model_mhz
+    } {
+        set values [datasheet::bench_figure $extracted model command.log $figure]
+        lassign [datasheet::worst $values min] value where
+        dict set model $about [datasheet::figure [format %.4g $value] $where]
+    }
+
+    # Track time and range change, worst over the corners
+    set extra {}
+    foreach {name bench log figure sense format} {
+        "Track time, high range (ns)"       track run.log     track_high_ns    max %.0f
+        "Track time, low range (ns)"        track run.log     track_low_ns     max %.0f
+        "OUT error when READY rises (% FS)" range command.log settle_error_pct max %.3f
+    } {
+        set values [datasheet::bench_figure $extracted $bench $log $figure]
+        lassign [datasheet::worst $values $sense] value where
+        lappend extra $name [datasheet::figure [format $format $value] $where]
+    }
+
+    # Offset before and after trim over the mismatch samples
+    set raw [datasheet::bench_figure $extracted trim command.log offset_raw_mv]
+    set magnitudes {}
+    dict for {run value} $raw {
+        dict set magnitudes $run [expr {abs($value)}]
+    }
+    lappend extra "Offset at code 16, sigma of [dict size $raw] samples (mV)" \
+        [format %.3f [datasheet::sigma [dict values $raw]]]
+    lassign [datasheet::worst $magnitudes max] value where
+    lappend extra "Offset at code 16, worst sample (mV)" [datasheet::figure [format %.3f $value] $where]
+    foreach {name figure} {
+        "Offset at the best code, 27 C, worst sample (mV)"          offset_trimmed_mv
+        "Offset at the best code, -40 to 85 C, worst sample (mV)"   offset_temp_mv
+    } {
+        lassign [datasheet::worst [datasheet::bench_figure $extracted trim command.log $figure] max] value where
+        lappend extra $name [datasheet::figure [format %.3f $value] $where]
+    }
+
+    set text [list \
+        ".. Generated by benches/datasheet.tcl from the spec tables and logs of the" \
+        "   sign-off run, the schematic run and the core run. Do not edit." \
+        "" \
+        [datasheet::results_table $rows $schematic_rows $model] \
+        "" \
+        ".. Drawn core alone, from the core configuration's run." \
+        "" \
+        [datasheet::results_table $core_rows {} {}] \
+        "" \
+        ".. Figures of benches that gate nothing." \
+        "" \
+        [datasheet::figure_table "Figure" $extra]]
+    datasheet::write doc/results.rst [join $text \n]
+
+    datasheet::offset_plot $extracted
+    puts "wrote doc/results.rst doc/plots/offset_trim.png"
+}
+
+# Offset of each mismatch sample at code 16 and at its best code
+proc datasheet::offset_plot {extracted} {
+    set raw [datasheet::bench_figure $extracted trim command.log offset_raw_mv]
+    set trimmed [datasheet::bench_figure $extracted trim command.log offset_trimmed_mv]
+    set temp [datasheet::bench_figure $extracted trim command.log offset_temp_mv]
+    if {[dict size $raw] != 30} {
+        error "expected 30 trim samples, found [dict size $raw]"
+    }
+    file mkdir build/datasheet
+    set data [file join build datasheet offsets.dat]
+    set channel [open $data w]
+    foreach run [lsort -dictionary [dict keys $raw]] {
+        if {![regexp {_sample_(\d+)$} $run -> sample]} {
+            error "trim run $run is not a mismatch sample"
+        }
+        puts $channel "$sample [dict get $raw $run] [dict get $trimmed $run] [dict get $temp $run]"
+    }
+    close $channel
+    exec gnuplot << "
+set terminal pngcairo size 640,400 font ',10'
+set output 'doc/plots/offset_trim.png'
+set title 'Input-referred offset of 30 mismatch samples, extracted core, tt'
+set xlabel 'sample'
+set ylabel 'offset (mV)'
+set grid
+set key outside bottom center horizontal
+set xrange \[0:31\]
+plot '$data' using 1:2 with points pt 7 ps 1 title 'code 16, 27 C', \\
+     '' using 1:3 with points pt 5 ps 1 title 'best code, 27 C', \\
+     '' using 1:4 with points pt 9 ps 1 title 'best code, worst of -40 and 85 C'
+"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 3} {
+        puts stderr "usage: tclsh benches/datasheet.tcl EXTRACTED SCHEMATIC CORE"
+        exit 2
+    }
+    if {[catch {datasheet::main {*}$argv} message]} {
+        puts stderr "datasheet: $message"
+        exit 1
+    }
+}
