@@ -60,7 +60,7 @@ module range_ctrl #(
             phase  <= CLOSE;
             READY  <= 1'b0;
         end else begin
-            unique case (phase)
+            case (phase)
                 CLOSE: begin
                     if (target) FHI <= 1'b1;
                     else        FLO <= 1'b1;
@@ -85,8 +85,16 @@ module range_ctrl #(
                     end
                     count <= count + 1'b1;
                 end
+                DONE:    READY <= 1'b1;
                 default: phase <= DONE;
             endcase
+
+            // A request entering the second stage drops READY on the same
+            // edge, so READY is never high while range_sync differs from the
+            // applied range. This is the only logic on range_meta. Where it
+            // resolves apart from range_sync, READY is low for one cycle and
+            // DONE raises it again.
+            if (range_meta != target) READY <= 1'b0;
         end
     end
 
