@@ -1,0 +1,13 @@
+# ----------------------------------------------------------------------------
+# post_cts.tcl : timing repair against the built clock tree
+# ----------------------------------------------------------------------------
+
+set ::clock_tree_built 1
+source $::env(RANGE_CTRL_SDC)
+estimate_parasitics -placement
+
+repair_timing_helper
+
+source [file join [file dirname [info script]] padding.tcl]
+detailed_placement
+check_placement -verbose
