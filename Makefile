@@ -75,6 +75,20 @@ build/logic/range_ctrl.v: rtl/range_ctrl.sv rtl/synth.tcl
 	@test -s $@
 
 # ============================================================================
+# Range control benches and flow
+# ============================================================================
+
+.PHONY: logic-bench flow
+
+# Icarus runs of the RTL and of the netlist above, as signoff runs them
+logic-bench: build/logic/range_ctrl.v
+	tclsh benches/logic.tcl
+
+# Stock OpenROAD flow into build/flow, then its slack and violations
+flow:
+	tclsh flow/run.tcl
+
+# ============================================================================
 # Runs
 # ============================================================================
 
