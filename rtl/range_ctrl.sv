@@ -83,23 +83,17 @@ module range_ctrl #(
                     end
                     count <= count + 1'b1;
                 end
-                DONE:    READY <= 1'b1;
                 default: phase <= DONE;
             endcase
-
-            // A request entering the second stage drops READY on the same
-            // edge, so READY is never high while range_sync differs from the
-            // applied range. This is the only logic on range_meta. Where it
-            // resolves apart from range_sync, READY is low for one cycle and
-            // DONE raises it again.
-            if (range_meta != target) READY <= 1'b0;
         end
     end
 
     // READY
     // The pin and both synchroniser stages are compared with the applied
     // range as well, so READY falls at the first edge after RANGE changes
-    // and stays low until the change has passed the synchroniser.
+    // and stays low until the change has passed the synchroniser. A pin or
+    // first-stage value that resolves apart from the second stage costs
+    // READY one cycle, since READY is decided again at every edge.
     always_ff @(posedge CLK or negedge RST_N) begin
         if (!RST_N) begin
             READY <= 1'b0;

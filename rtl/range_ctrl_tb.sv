@@ -88,8 +88,8 @@ module range_ctrl_tb;
                 if (model_step + 1 == STEP_READY)
                     model_ready <= 1'b1;
 
-                // A request on its way into the second stage drops READY now
-                if (model_first !== model_range)
+                // A request at the pin or in the synchroniser drops READY now
+                if (RANGE !== model_range || model_first !== model_range)
                     model_ready <= 1'b0;
             end
         end
@@ -140,6 +140,12 @@ module range_ctrl_tb;
     always @(posedge CLK)
         if (RST_N) since_open = since_open + 1;
 
+    // RANGE as the registers saw it at the last rising edge
+    logic pin_at_edge = 1'b0;
+
+    always @(posedge CLK)
+        pin_at_edge <= RANGE;
+
     always @(negedge RST_N) begin
         since_open = 0;
         opened     = 1'b1;
@@ -171,6 +177,14 @@ module range_ctrl_tb;
             failed_ready++;
             fail($sformatf("READY high with request %b and FHI FLO SHI SLO %b%b%b%b",
                            model_request, FHI, FLO, SHI, SLO));
+        end
+
+        // READY low from the first edge at which the pin differs
+        checks++;
+        if (READY !== 1'b0 && !(applied_known && applied === pin_at_edge)) begin
+            failed_ready++;
+            fail($sformatf("READY high with RANGE %b at the last edge and FHI FLO SHI SLO %b%b%b%b",
+                           pin_at_edge, FHI, FLO, SHI, SLO));
         end
 
         if (!reset_seen) begin
