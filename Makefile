@@ -94,3 +94,17 @@ plots: all
 
 clean:
 	rm -rf build
+
+# ============================================================================
+# Model
+# ============================================================================
+
+.PHONY: model
+
+all: model
+
+model: build/model/tia_channel.osdi
+
+build/model/tia_channel.osdi: model/tia_channel.va
+	@mkdir -p build/model
+	openvaf $< -o $@

@@ -1,0 +1,137 @@
+# ----------------------------------------------------------------------------
+# model.tcl : model fit from block runs, model against transistors
+# ----------------------------------------------------------------------------
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches netlist.tcl]
+source [file join $root benches deck.tcl]
+source [file join $root benches model_fit.tcl]
+
+namespace eval model {
+    variable osdi build/model/tia_channel.osdi
+}
+
+# ============================================================================
+# Loads taken from the project's netlists
+# ============================================================================
+
+# Total capacitance from NET to anything in subcircuit NAME of PATH
+proc model::capacitance_on {path name net} {
+    set body [netlist::subcircuit [netlist::read_file $path] $name]
+    set total 0.0
+    foreach capacitor [dict get $body capacitors] {
+        lassign $capacitor a b farads
+        if {$a eq $net || $b eq $net} {
+            set total [expr {$total + $farads}]
+        }
+    }
+    return $total
+}
+
+# ============================================================================
+# Block runs and fit
+# ============================================================================
+
+proc model::table {name names complex} {
+    set path [file join [deck::environment SIGNOFF_DIR] $name]
+    return [fit::read_table $path $names $complex]
+}
+
+proc model::fit {root} {
+    set directory [deck::environment SIGNOFF_DIR]
+    foreach name {model_ota_ac.dat model_ota_noise.dat model_fb_ac.dat} {
+        file delete [file join $directory $name]
+    }
+
+    # OTA alone, with its own bias receiver and trim DAC
+    set ota_figures [deck::run model_ota "model fit, OTA block" "" \
+        [deck::body [file join $root benches model_ota.sp] {}] ota_points]
+    set ota_table [model::table model_ota_ac.dat {gain y_gm1 y11 y21 y22 y_cc y_inn} 1]
+    set noise_table [model::table model_ota_noise.dat {en} 0]
+    set parameters [fit::ota $ota_table $noise_table $ota_figures]
+    set checks [fit::ota_check $ota_table $parameters]
+
+    # Feedback network alone
+    deck::run model_fb "model fit, feedback network" "" \
+        [deck::body [file join $root benches model_fb.sp] {}] fb_points
+    set fb_names {}
+    foreach range {high low} {
+        foreach name {i_in v_rng i_force i_sense v_sense y_in i_return} {
+            lappend fb_names ${name}_$range
+        }
+    }
+    set parameters [dict merge $parameters \
+        [fit::feedback [model::table model_fb_ac.dat $fb_names 1]]]
+
+    # Channel's own input capacitance is the network's and the OTA's; the
+    # wire loads between core and DAC join the first stage and OUT
+    set channel [file join $root cells tia_channel.spice]
+    set cinn [dict get $parameters cinn]
+    dict set checks cin_ota_pf [expr {$cinn * 1e12}]
+    foreach range {high low} {
+        dict set parameters cin_$range [expr {[dict get $parameters cin_$range] + $cinn}]
+    }
+    dict unset parameters cinn
+    dict set parameters c1 [expr {[dict get $parameters c1] \
+        + [model::capacitance_on $channel tia_channel trim_b]}]
+    dict set parameters cout [model::capacitance_on $channel tia_channel out]
+
+    return [list $parameters $checks]
+}
+
+# ============================================================================
+# Model and transistors in AC
+# ============================================================================
+
+proc model::bandwidths {root parameters} {
+    set osdi [file normalize [file join $root $model::osdi]]
+    if {![file readable $osdi]} {
+        error "cannot read $osdi, run make model"
+    }
+    set fixture [file join $root benches fixture.spice]
+    set cards [join [list \
+        [fit::card tia_high 1 $parameters] \
+        [fit::card tia_low 0 $parameters]] \n]
+    set body [deck::body [file join $root benches model_ac.sp] [list \
+        "{cards}" $cards \
+        "{osdi}" $osdi \
+        "{cdet}" [model::capacitance_on $fixture tia_bench in] \
+        "{cadc}" [model::capacitance_on $fixture tia_bench out]]]
+    set model_figures [deck::run model_ac "model ac" "" $body model_bw_low_mhz]
+
+    # The transistor deck is the ac bench itself, with its includes made
+    # absolute because the deck runs in the run folder
+    set includes {}
+    foreach name {cells/tia_channel.spice benches/fixture.spice} {
+        lappend includes ".include $name" ".include \"[file join $root $name]\""
+    }
+    set channel_figures [deck::run channel_ac "channel ac" "" \
+        [deck::body [file join $root benches ac.sp] $includes] bw_low_mhz]
+    return [concat $model_figures $channel_figures]
+}
+
+proc model::main {root} {
+    lassign [model::fit $root] parameters checks
+    set figures [model::bandwidths $root $parameters]
+
+    set lines {}
+    foreach range {high low} {
+        set model_bw [fit::figure $figures model_bw_${range}_mhz]
+        set channel_bw [fit::figure $figures bw_${range}_mhz]
+        lappend lines [format "bw_%s_err_pct = %.4f" $range [fit::error_pct $model_bw $channel_bw]]
+        lappend lines [format "bw_%s_model_mhz = %.5g" $range $model_bw]
+        lappend lines [format "bw_%s_transistor_mhz = %.5g" $range $channel_bw]
+    }
+    lappend lines {*}[fit::format_parameters $parameters]
+    dict for {name value} $checks {
+        lappend lines [format "%s = %.5g" $name $value]
+    }
+    foreach name {model_z_high_kohm model_z_low_kohm model_peaking_high_db model_peaking_low_db} {
+        lappend lines [format "%s = %.5g" $name [fit::figure $figures $name]]
+    }
+    puts [join $lines \n]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    deck::command model {model::main $root}
+}
