@@ -108,3 +108,20 @@ model: build/model/tia_channel.osdi
 build/model/tia_channel.osdi: model/tia_channel.va
 	@mkdir -p build/model
 	openvaf $< -o $@
+
+# Records on the model, outside CI, with parameters fitted at tt
+MODEL_FIT := build/model/fit/spec/model/tt/command.log
+
+.PHONY: model-fit linearity model-noise
+
+model-fit: all
+	signoff sim $(CONFIG) model --corner tt --out build/model/fit
+	@test -s $(MODEL_FIT)
+
+linearity: model-fit
+	tclsh benches/model_records.tcl linearity $(MODEL_FIT)
+
+model-noise: model-fit
+	tclsh benches/model_records.tcl noise $(MODEL_FIT) build/model/noise.dat
+	@mkdir -p doc/plots
+	gnuplot benches/noise_model.gp

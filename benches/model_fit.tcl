@@ -86,9 +86,9 @@ proc fit::phase {a} {
 # Tables written by wrdata
 # ============================================================================
 
-# Table of an AC or noise run written with wr_singlescale and wr_vecnames:
-# a dict with "frequency" and each of NAMES, complex when COMPLEX is 1
-proc fit::read_table {path names complex} {
+# Table of a run written with wr_singlescale and wr_vecnames: a dict with
+# the SCALE and each of NAMES, complex when COMPLEX is 1
+proc fit::read_table {path names complex {scale frequency}} {
     variable number_pattern
     if {![file readable $path]} {
         error "cannot read $path"
@@ -98,7 +98,7 @@ proc fit::read_table {path names complex} {
     close $channel
 
     set columns [expr {$complex ? 2 : 1}]
-    set expected [list frequency]
+    set expected [list $scale]
     foreach name $names {
         lappend expected {*}[lrepeat $columns $name]
     }
@@ -107,7 +107,7 @@ proc fit::read_table {path names complex} {
         error "$path: header is \"$header\", not \"$expected\""
     }
 
-    set table [dict create frequency {}]
+    set table [dict create $scale {}]
     foreach name $names {
         dict set table $name {}
     }
@@ -123,12 +123,12 @@ proc fit::read_table {path names complex} {
                 error "$path: not a number: $word"
             }
         }
-        set frequency [lindex $words 0]
-        if {$frequency <= $previous} {
-            error "$path: frequencies do not rise at $frequency"
+        set point [lindex $words 0]
+        if {$point <= $previous} {
+            error "$path: $scale does not rise at $point"
         }
-        set previous $frequency
-        dict lappend table frequency [expr {double($frequency)}]
+        set previous $point
+        dict lappend table $scale [expr {double($point)}]
         set index 1
         foreach name $names {
             if {$complex} {
@@ -140,7 +140,7 @@ proc fit::read_table {path names complex} {
             incr index $columns
         }
     }
-    if {[llength [dict get $table frequency]] < 2} {
+    if {[llength [dict get $table $scale]] < 2} {
         error "$path: fewer than two points"
     }
     return $table
@@ -173,8 +173,8 @@ proc fit::at {table name frequency} {
 # interpolated in log frequency
 proc fit::crossing {frequencies values level} {
     for {set index 1} {$index < [llength $values]} {incr index} {
-        set a [expr {[lindex $values [expr {$index - 1}]] - $level}]
-        set b [expr {[lindex $values $index] - $level}]
+        set a [expr {double([lindex $values [expr {$index - 1}]]) - $level}]
+        set b [expr {double([lindex $values $index]) - $level}]
         if {$a == 0} {
             return [lindex $frequencies [expr {$index - 1}]]
         }
@@ -423,6 +423,35 @@ proc fit::card {name range parameters} {
         lappend lines [format "+ %s=%.9g" $parameter [dict get $parameters $parameter]]
     }
     return [join $lines \n]
+}
+
+# Largest distance of YS from their least-squares line against XS
+proc fit::line_deviation {xs ys} {
+    set count [llength $xs]
+    if {$count < 3 || $count != [llength $ys]} {
+        error "a line needs three or more points in pairs"
+    }
+    set sx 0.0
+    set sy 0.0
+    set sxx 0.0
+    set sxy 0.0
+    foreach x $xs y $ys {
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]
+        set sxy [expr {$sxy + $x * $y}]
+    }
+    set spread [expr {$count * $sxx - $sx * $sx}]
+    if {$spread == 0} {
+        error "the points share one abscissa"
+    }
+    set slope [expr {($count * $sxy - $sx * $sy) / $spread}]
+    set offset [expr {($sy - $slope * $sx) / $count}]
+    set worst 0.0
+    foreach x $xs y $ys {
+        set worst [expr {max($worst, abs($y - $offset - $slope * $x))}]
+    }
+    return $worst
 }
 
 # Relative difference as a magnitude in percent
