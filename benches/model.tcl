@@ -126,7 +126,7 @@ proc model::main {root} {
     dict for {name value} $checks {
         lappend lines [format "%s = %.5g" $name $value]
     }
-    foreach name {model_z_high_kohm model_z_low_kohm model_peaking_high_db model_peaking_low_db} {
+    foreach name {model_z_high_kohm model_z_low_kohm model_peaking_high_db model_peaking_low_db model_offset_mv} {
         lappend lines [format "%s = %.5g" $name [fit::figure $figures $name]]
     }
     puts [join $lines \n]

@@ -23,6 +23,12 @@ iph_l    in_l     0        dc 0 ac 1
 .control
 pre_osdi {osdi}
 set num_threads=1
+
+* Output offset with no input current, high range
+op
+let offset_mv = (v(out_h) - v(vref))*1e3
+echo "model_offset_mv = $&offset_mv"
+
 ac dec 100 1e3 200e6
 
 * Reference gain at 1 kHz, then the first fall through 3 dB below it

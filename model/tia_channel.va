@@ -59,7 +59,7 @@ module tia_channel(in, out, vref, vss);
     real rf, cf, rforce, rsense, cin;
     real kt4;
 
-    // Smooth ramp, zero well below x = 0 and x well above it
+    // Smooth ramp: zero well below x = 0, x itself well above it
     analog function real softplus;
         input x, width;
         real x, width;
@@ -100,8 +100,9 @@ module tia_channel(in, out, vref, vss);
         I(stage1, zero) <+ V(stage1, zero) / rz;
         I(zero, ota)    <+ cc * ddt(V(zero, ota));
 
-        // Second stage, inverting
-        I(ota, vss) <+ gm2 * V(stage1, vss) + V(ota, vss) / ro2;
+        // Second stage, inverting. Its output conductance is referred to
+        // VREF, so that with no input the only offset is the trim current's.
+        I(ota, vss) <+ gm2 * V(stage1, vss) + V(ota, vref) / ro2;
         I(ota, vss) <+ c2 * ddt(V(ota, vss));
 
         // Swing limits: a conductance of 1/rlimit that turns on smoothly
