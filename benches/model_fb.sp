@@ -59,9 +59,6 @@ xcl      vdd in_cl ota_cl out_cl fb_range high=0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-op
-let fb_points = 1
-echo "fb_points = $&fb_points"
 
 * Currents delivered into the driven node, or taken by the held one
 ac dec 20 1k 100meg
@@ -79,6 +76,8 @@ let i_sense_low = -i(vout_sl)
 let v_sense_low = v(xsl.xfb.rng_lo)
 let y_in_low = -i(vin_cl)
 let i_return_low = i(vota_cl)
+let fb_points = length(frequency)
+echo "fb_points = $&fb_points"
 wrdata model_fb_ac.dat i_in_high v_rng_high i_force_high i_sense_high v_sense_high y_in_high i_return_high i_in_low v_rng_low i_force_low i_sense_low v_sense_low y_in_low i_return_low
 .endc
 .end

@@ -126,12 +126,13 @@ let y22 = -i(vdo4)
 let y_cc = i(vhb4)
 let y_inn = -i(vdi5)
 wrdata model_ota_ac.dat gain y_gm1 y11 y21 y22 y_cc y_inn
+let ota_points = length(frequency)
+echo "ota_points = $&ota_points"
 
 * Input voltage noise of the servoed copy
 noise v(out1) vinp1 dec 10 100 100meg
 setplot previous
 let en = inoise_spectrum
 wrdata model_ota_noise.dat en
-echo "ota_points = 1"
 .endc
 .end
