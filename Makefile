@@ -11,7 +11,7 @@ CONFIG     := signoff/tia.toml
 .PHONY: all netlists schematics layout logic typical test signoff crossings plots \
         schematic-results datasheet clean
 
-all: netlists schematics layout logic
+all: netlists schematics layout logic model
 
 # ============================================================================
 # Netlists
@@ -140,8 +140,6 @@ clean:
 # ============================================================================
 
 .PHONY: model
-
-all: model
 
 model: build/model/tia_channel.osdi
 

@@ -103,6 +103,15 @@ proc datasheet::sigma {values} {
     return [expr {sqrt($sum / ($count - 1))}]
 }
 
+# Worst figure of a table row, or its span where the limit has two sides
+proc datasheet::row_figure {row} {
+    if {[string match "*at least*at most*" [dict get $row limit]] && [dict get $row least] ne ""
+            && [dict get $row least] ne [dict get $row greatest]} {
+        return "[dict get $row least] to [dict get $row greatest]"
+    }
+    return [datasheet::figure [dict get $row worst] [dict get $row where]]
+}
+
 proc datasheet::figure {value where} {
     if {$value eq ""} {
         return "not run"
@@ -127,7 +136,7 @@ proc datasheet::results_table {extracted schematic model} {
         set schematic_figure "not run"
         if {[dict exists $schematic_rows $about]} {
             set other [dict get $schematic_rows $about]
-            set schematic_figure [datasheet::figure [dict get $other worst] [dict get $other where]]
+            set schematic_figure [datasheet::row_figure $other]
         }
         set model_figure ""
         if {[dict exists $model $about]} {
@@ -137,7 +146,7 @@ proc datasheet::results_table {extracted schematic model} {
             "     - [dict get $row limit]" \
             "     - [dict get $row unit]" \
             "     - $schematic_figure" \
-            "     - [datasheet::figure [dict get $row worst] [dict get $row where]]" \
+            "     - [datasheet::row_figure $row]" \
             "     - $model_figure" \
             "     - [dict get $row status]"
     }

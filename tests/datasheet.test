@@ -74,6 +74,12 @@ test results-columns {schematic joined by row, model column where given} -body {
     lrange [split $text \n] 11 17
 } -result {{   * - low-range -3 dB bandwidth} {     - at least 2} {     - MHz} {     - 3.0083 (ff_hot_rchigh)} {     - 3.0083 (ff_hot_rchigh)} {     - 2.9 (tt)} {     - met}}
 
+test row-two-sided {a two-sided row shows its span, a one-sided row its worst} -body {
+    set two {row ratio limit {at least 9.9, at most 10.1} worst 10.025 where {tt sample 9} least 9.98 greatest 10.025}
+    set one {row bw limit {at least 2} worst 3.1 where tt least 3.1 greatest 6.2}
+    list [datasheet::row_figure $two] [datasheet::row_figure $one]
+} -result {{9.98 to 10.025} {3.1 (tt)}}
+
 test sigma-known {sample sigma of a known set} -body {
     format %.6f [datasheet::sigma {2 4 4 4 5 5 7 9}]
 } -result 2.138090
