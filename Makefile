@@ -75,6 +75,22 @@ build/logic/range_ctrl.v: rtl/range_ctrl.sv rtl/synth.tcl
 	@test -s $@
 
 # ============================================================================
+# Range change
+# ============================================================================
+
+.PHONY: range-plot
+
+# The synthesised range_ctrl on the kit's transistor-level cells
+logic: build/logic/range_ctrl.spice
+
+build/logic/range_ctrl.spice: build/logic/range_ctrl.v benches/gates.tcl benches/netlist.tcl
+	tclsh benches/gates.tcl $< $@
+
+# Range change plot at tt, committed
+range-plot: all
+	tclsh benches/range_plot.tcl
+
+# ============================================================================
 # Runs
 # ============================================================================
 
