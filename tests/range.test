@@ -1,0 +1,179 @@
+# ----------------------------------------------------------------------------
+# range.test : range change measures
+# ----------------------------------------------------------------------------
+
+package require tcltest 2
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $root benches range.tcl]
+
+proc near {a b {tolerance 1e-6}} {
+    return [expr {abs($a - $b) <= $tolerance}]
+}
+
+proc case_path {name} {
+    return [file join $::here cases $name]
+}
+
+# Known record: RANGE rises at 0.5 us, FHI closes at 0.85 us, the sense
+# gates swap at 0.95 us and FLO opens at 1.0508 us. OUT ramps from 0.40 V to
+# 1.33 V in 1 us, falls to 1.302 V in 0.5 us and reaches 1.300 V 2 us
+# later. READY rises at 4.0508 us, on the clock edge at 4.0505 us.
+set waves [range::read_waves [case_path range_wave.dat]]
+
+# ============================================================================
+# Waveform file
+# ============================================================================
+
+test read-columns {names without v(), one value per row} -body {
+    list [lrange [dict keys $waves] 0 3] [llength [dict get $waves out0]] \
+        [llength [dict get $waves time]]
+} -result {{time clk range ready} 380 380}
+
+test read-garbled {a value that is no number} -body {
+    set text [string map {"4.00000000e-01 3.10000000e-01" "4.00000000e-01 3.1O000000e-01"} \
+        [string range [tcltest::viewFile [case_path range_wave.dat]] 0 4000]]
+    range::read_waves [makeFile $text garbled.dat]
+} -returnCodes error -match glob -result {*line 2: not a number: 3.1O000000e-01}
+
+test read-short-row {a row with a value missing} -body {
+    set lines [split [tcltest::viewFile [case_path range_wave.dat]] \n]
+    lset lines 5 [join [lrange [regexp -all -inline {\S+} [lindex $lines 5]] 0 end-1]]
+    range::read_waves [makeFile [join [lrange $lines 0 20] \n] short.dat]
+} -returnCodes error -match glob -result {*line 6 has 10 values, not 11}
+
+test read-missing {a record that is not there} -body {
+    range::read_waves [case_path no_such_wave.dat]
+} -returnCodes error -match glob -result {cannot read *no_such_wave.dat}
+
+test read-no-header {a record without its names} -body {
+    set lines [split [tcltest::viewFile [case_path range_wave.dat]] \n]
+    range::read_waves [makeFile [join [lrange $lines 1 20] \n] headless.dat]
+} -returnCodes error -match glob -result {*no header line starting with time}
+
+# ============================================================================
+# Crossings and values
+# ============================================================================
+
+test crossings-directions {rise and fall told apart, interpolated} -body {
+    set times  {0 1 2 3 4}
+    set values {0 2 0 2 2}
+    list [range::crossings $times $values 1.0 rise] [range::crossings $times $values 1.0 fall]
+} -result {{0.5 2.5} 1.5}
+
+test crossing-after-missing {no fall after the given time} -body {
+    range::crossing_after {0 1 2} {0 1 2} 0.5 fall 0 RANGE
+} -returnCodes error -result {no fall of RANGE after 0 s}
+
+test crossing-before {last edge at or before a time} -body {
+    range::crossing_before {0 1 2 3 4} {0 2 0 2 2} 1.0 rise 3.0 clock
+} -result 2.5
+
+test value-at {interpolated between points, outside fails} -body {
+    list [range::value_at {0 1 2} {0 10 20} 1.25] \
+        [catch {range::value_at {0 1 2} {0 10 20} 2.5}]
+} -result {12.5 1}
+
+# ============================================================================
+# Settling
+# ============================================================================
+
+test settle-overshoot {the last entry into the band counts, not the first} -body {
+    set times  {0 1 2 3}
+    set values {0 1.2 0.95 1.0}
+    near [range::settle_time $times $values 1.0 0.1 0] 1.4
+} -result 1
+
+test settle-from {time taken from the given start} -body {
+    set times  {0 1 2 3}
+    set values {0 0 1 1}
+    near [range::settle_time $times $values 1.0 0.1 1.0] 0.9
+} -result 1
+
+test settle-inside {never outside after the start reads zero} -body {
+    range::settle_time {0 1 2} {1.0 1.01 1.0} 1.0 0.1 0.5
+} -result 0.0
+
+test settle-end-outside {a record that ends outside the band fails} -body {
+    range::settle_time {0 1 2} {0 0.5 0.8} 1.0 0.1 0
+} -returnCodes error -match glob -result {the output ends outside the band*}
+
+# ============================================================================
+# One change of range
+# ============================================================================
+
+test change-known {low to high change of the known record} -body {
+    set figures [range::change $waves out0 up 1.300 1.8]
+    list [near [dict get $figures error_pct] 0.05003 1e-5] \
+        [near [dict get $figures settle_us] 1.357143 1e-5] \
+        [near [dict get $figures ready_us] 3.5503 1e-6] \
+        [dict get $figures cycles] \
+        [near [dict get $figures window_us] 2.9997 1e-6]
+} -result {1 1 1 30 1}
+
+test change-next {settling is judged up to the next change of RANGE} -body {
+    # RANGE falls at 4.3 us and OUT drops to 0.40 V from 4.4 us
+    set changed $waves
+    set range {}
+    set output {}
+    foreach time [dict get $waves time] level [dict get $waves range] value [dict get $waves out0] {
+        lappend range [expr {$time < 4.3e-6 ? $level : 0.0}]
+        lappend output [expr {$time < 4.4e-6 ? $value : 0.40}]
+    }
+    dict set changed range $range
+    dict set changed out0 $output
+    near [dict get [range::change $changed out0 up 1.300 1.8] settle_us] 1.357143 1e-5
+} -result 1
+
+test change-final {the error is taken against the final value given} -body {
+    set figures [range::change $waves out0 up 1.295 1.8]
+    near [dict get $figures error_pct] 0.55003 1e-5
+} -result 1
+
+test change-swapped {a high to low change finds no fall of RANGE} -body {
+    range::change $waves out0 down 1.300 1.8
+} -returnCodes error -match glob -result {no fall of RANGE*}
+
+test change-missing-column {an output that is not in the record} -body {
+    range::change $waves out3 up 1.300 1.8
+} -returnCodes error -result {no out3 in the waveforms}
+
+test enable-edge {slowest 10% to 90% edge of the enables} -body {
+    near [range::enable_edge $waves 1.8] 0.8 1e-6
+} -result 1
+
+# ============================================================================
+# Worst case and final values
+# ============================================================================
+
+test worst-orders {the larger value whichever comes first} -body {
+    list [range::worst {up_0 0.2 down_100 0.7}] [range::worst {down_100 0.7 up_0 0.2}]
+} -result {{down_100 0.7} {down_100 0.7}}
+
+test worst-garbled {a value that is no number fails} -body {
+    range::worst {up_0 0.2 down_100 nan%}
+} -returnCodes error -result {down_100 is not a number: nan%}
+
+test worst-empty {no values fails} -body {
+    range::worst {}
+} -returnCodes error -result {no values to take the worst of}
+
+test finals-known {each case takes the new range's output} -body {
+    set figures [deck::figures [tcltest::viewFile [case_path range_final.log]]]
+    set finals [range::finals $figures]
+    list [dict get $finals up_100] [dict get $finals down_10]
+} -result {1.299858e+00 3.100268e-01}
+
+test finals-missing {a final value left out fails} -body {
+    set figures [deck::figures [tcltest::viewFile [case_path range_final.log]]]
+    range::finals [lsearch -all -inline -not -glob $figures final_low_1*]
+} -returnCodes error -result {the final-value deck printed no final_low_1}
+
+test finals-garbled {a final value that is no number fails} -body {
+    range::finals {{final_high_0 = 0.3} {final_high_1 = 0.4} {final_high_2 = 1.3}
+        {final_low_0 = 0.3} {final_low_1 = 3.1e-01V} {final_low_2 = 0.4}}
+} -returnCodes error -result {final_low_1 is not a number: 3.1e-01V}
+
+cleanupTests
