@@ -90,6 +90,22 @@ flow:
 	tclsh flow/run.tcl
 
 # ============================================================================
+# Range change
+# ============================================================================
+
+.PHONY: range-plot
+
+# The synthesised range_ctrl on the kit's transistor-level cells
+logic: build/logic/range_ctrl.spice
+
+build/logic/range_ctrl.spice: build/logic/range_ctrl.v benches/gates.tcl benches/netlist.tcl
+	tclsh benches/gates.tcl $< $@
+
+# Range change plot at tt, committed
+range-plot: all
+	tclsh benches/range_plot.tcl
+
+# ============================================================================
 # Runs
 # ============================================================================
 
