@@ -1,15 +1,25 @@
 # ----------------------------------------------------------------------------
 # crossings.tcl : block and channel benches at the corner crossings
 # ----------------------------------------------------------------------------
-# Run once outside CI: tclsh benches/crossings.tcl. Prints each bench's
-# figures and every row it misses, and exits 1 when a run gives no figures
-# or a row cannot be judged.
+# Run once outside CI: tclsh benches/crossings.tcl [BENCH ...], every bench
+# below when none is named. Prints each bench's figures and every row it
+# misses, and exits 1 when a run gives no figures or a row cannot be judged.
 # Rows held at typical only are not judged here.
 
 set config   benches/crossings.toml
 set corners  {ff_hot_lowvdd_rchigh ff_hot_lowvdd_rclow ff_cold_rclow ss_cold_rchigh}
-set benches  {bias ota switch dac psrr dc ac step loop noise startup trim}
+set benches  {bias ota switch dac psrr dc ac step loop noise startup trim model range}
 set jobs     2
+if {[llength $argv] > 0} {
+    foreach bench $argv {
+        if {$bench ni $benches} {
+            puts stderr "no crossing run for bench $bench"
+            exit 2
+        }
+    }
+    set benches $argv
+    set jobs 4
+}
 set typical  {z_high_tt z_low_tt supply_current}
 
 # ============================================================================

@@ -51,10 +51,9 @@ rrange   range_drv range   1k
 
 * At the default reltol of 1e-3 the kit's flip-flops, which carry no
 * parasitics, miscount at these 1 ns clock edges (the count skips or repeats
-* a value, with Gear as with the trapezoidal rule). At 1e-4 they count as
-* the gate netlist does at tt and ss, and at ff_hot_rchigh they still need
-* 1e-5, at twice the run time.
-.option reltol=1e-4 klu
+* a value, with Gear as with the trapezoidal rule). 1e-4 serves at tt and ss
+* but not at ff_hot_rchigh, so every corner runs at 1e-5.
+.option reltol=1e-5 klu
 
 .control
 set num_threads=1

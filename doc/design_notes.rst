@@ -246,3 +246,42 @@ high-range overshoot is 3.02% at ff, 85 C, 1.62 V with high passives
 (2.86%). The full-scale error is 0.031% there, with OUT at 1.47 V on a
 1.62 V supply (0.0017%). The supply rejection is -31.8 dB at ss, -40 C,
 1.62 V with high passives (-32.8 dB), where the tail has the least margin.
+
+7. Range control and model
+==========================
+
+7.1 READY one edge late on a new request
+----------------------------------------
+
+In the first RTL, READY fell only at the edge that accepted a new request
+from the second synchroniser stage. The self-checking testbench found READY
+high for one more edge while the request was already on its way (6,118
+failed checks over its cases). READY is now a register of its own, decided
+again at every edge, and high only when the sequence is done and the RANGE
+pin and both synchroniser stages equal the applied range. It falls at the
+first edge after RANGE changes. A property of the testbench checks that
+READY is low from the first edge at which the pin differs, and a copy of
+the RTL without the pin term fails it (5,838 failed checks).
+
+7.2 Model bandwidth without the mirror pole
+-------------------------------------------
+
+The first model had a single first-stage node. Its bandwidth errors against
+the extracted channel at tt were 3.4% in the high range and 5.7% in the low
+range. Half of the pair current reaches the first-stage node through the
+load mirror, whose pole (18.8 MHz at tt) lies below the OTA's GBW. With
+that pole in the model the errors are 0.95% and 0.83% at tt, and at most
+1.06% and 1.97% over the corners (model bench).
+
+7.3 Flip-flops miscounting in the range run
+-------------------------------------------
+
+In the range run the kit's transistor-level flip-flops, which carry no
+parasitics, skipped or repeated a value of the settling count at the
+default reltol of 1e-3, with Gear as with the trapezoidal rule. At 1e-4 they
+counted as the gate netlist does at tt and the ss corners, but at
+ff_hot_rchigh READY still rose 70 cycles after the opening. The logic alone
+at 1e-5 counts right at ff_hot_rchigh, so the range deck runs at 1e-5 at
+every corner. A kit clkbuf_4 between the clock source and the flip-flops
+did not cure it and raised the error at READY at tt from 0.022% to 0.079%,
+so the clock source drives the flip-flops directly.

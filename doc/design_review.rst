@@ -67,7 +67,10 @@ it. No limit was eased.
      - degrades the first sample after a range change
      - The settling count starts when the old force switch opens and lasts
        at least 30 cycles at 10 MHz.
-     - not built yet (range_ctrl on the pending list)
+     - logic bench (READY exactly 30 edges after an opening) and the range
+       bench, in which the synthesised range_ctrl in the kit's standard
+       cells drives the extracted channel at every corner (row
+       range_settle)
    * - R7
      - At ss_cold the load near 0.75 V VGS runs at gm/ID of 12 to 14, so its
        gm is 1.2 to 1.4 times gm1 and the offset budget is optimistic.
@@ -145,10 +148,13 @@ built, with the result in the last column.
        edge is converted with the wrong range, and a change during the
        settling count can raise READY for the old range.
      - degrades every sample after a range change
-     - READY must fall whenever RANGE differs from the applied range, and
-       a change during the sequence restarts it. Both cases go in the logic
-       bench.
-     - not built yet, listed as range_ctrl in signoff/pending
+     - READY is registered and compares the RANGE pin and both
+       synchroniser stages with the applied range at every edge, so it
+       falls at the first edge after RANGE changes. A change during the
+       sequence restarts it.
+     - logic bench: cycle model of READY, a property that READY is low
+       from the first edge at which the pin differs, and a change back at
+       every step of a sequence
 
 3. Review of the first built channel
 ====================================
@@ -267,6 +273,8 @@ findings below.
    * - R20
      - The stock sky130hd flow times only the typical Liberty corner.
      - blocks flow_slack_slow and flow_slack_fast
-     - The flow configuration of range_ctrl is to set CORNERS to slow and
-       fast with a 5% derate.
-     - not built yet (range_ctrl on the pending list)
+     - flow/config.mk sets CORNERS to slow and fast with the ss_100C_1v60
+       and ff_n40C_1v95 files, and flow/constraint.sdc sets a 5% early and
+       late derate.
+     - flow bench (rows flow_violations, flow_slack_slow and
+       flow_slack_fast), each corner timed in a session of its own
