@@ -247,6 +247,11 @@ high-range overshoot is 3.02% at ff, 85 C, 1.62 V with high passives
 1.62 V supply (0.0017%). The supply rejection is -31.8 dB at ss, -40 C,
 1.62 V with high passives (-32.8 dB), where the tail has the least margin.
 
+The model and range benches, run at the same crossings once they were
+built (``tclsh benches/crossings.tcl range model``), miss no row. The worst
+model bandwidth error there is 1.83% and the worst OUT error when READY
+rises is 0.067% of full scale.
+
 7. Range control and model
 ==========================
 

@@ -88,4 +88,12 @@ test sigma-short {one value has no sigma} -body {
     datasheet::sigma {1.0}
 } -returnCodes error -match glob -result {a sigma needs*}
 
+test corner-table {a row per corner, locked corners first} -body {
+    set text [datasheet::corner_table $case track run.log {
+        track_high_ns "High (ns)" %.0f
+        track_low_ns  "Low (ns)"  %.1f
+    }]
+    lrange [split $text \n] 7 end
+} -result {{   * - tt} {     - 428} {     - 209.6} {   * - ss_hot_rclow} {     - 512} {     - 198.1}}
+
 cleanupTests
