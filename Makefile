@@ -9,7 +9,7 @@ GENERATED  := bias_rx trim_dac
 CONFIG     := signoff/tia.toml
 
 .PHONY: all netlists schematics layout logic typical test signoff crossings plots \
-        schematic-results datasheet clean
+        schematic-results track-results datasheet clean
 
 all: netlists schematics layout logic model
 
@@ -144,9 +144,13 @@ SCHEMATIC_BENCHES := dc ac step loop noise supply bias startup trim ota dac swit
 schematic-results: all
 	signoff sim $(CONFIG) $(SCHEMATIC_BENCHES) --schematic -j 4 --out build/schematic
 
+# Track time of a sampled load, a bench with no row, so not in a sign-off run
+track-results: all
+	signoff sim $(CONFIG) track -j 5 --out build/track
+
 # Generated tables and offset plot, from the last whole sign-off runs
 datasheet:
-	tclsh benches/datasheet.tcl build/signoff/tia build/schematic build/signoff/core
+	tclsh benches/datasheet.tcl build/signoff/tia build/schematic build/signoff/core build/track
 
 clean:
 	rm -rf build

@@ -1,8 +1,9 @@
 # ----------------------------------------------------------------------------
 # datasheet.tcl : results tables and offset plot of the datasheet
 # ----------------------------------------------------------------------------
-# Run as: tclsh benches/datasheet.tcl EXTRACTED SCHEMATIC CORE, each the out
-# folder of a signoff run or sim. Writes the doc/results*.rst include files
+# Run as: tclsh benches/datasheet.tcl EXTRACTED SCHEMATIC CORE TRACK, each
+# the out folder of a signoff run or sim. The track bench has no row, so a
+# sign-off run leaves it out and it is run on its own. Writes the doc/results*.rst include files
 # and doc/plots/offset_trim.png, all generated.
 
 namespace eval datasheet {}
@@ -119,7 +120,7 @@ proc datasheet::figure {value where} {
     if {$where eq ""} {
         return $value
     }
-    return "$value ($where)"
+    return "$value ([string map {_sample_ { sample }} $where])"
 }
 
 # One list-table of the rows, the schematic and model columns joined by row
@@ -173,7 +174,7 @@ proc datasheet::write {path text} {
 # Datasheet files
 # ============================================================================
 
-proc datasheet::main {extracted schematic core} {
+proc datasheet::main {extracted schematic core track} {
     set rows [datasheet::read_table [file join $extracted spec table.md]]
     set schematic_rows [datasheet::read_table [file join $schematic spec table.md]]
     set core_rows [datasheet::read_table [file join $core spec table.md]]
@@ -207,7 +208,7 @@ proc datasheet::main {extracted schematic core} {
         ready_delay_us   "RANGE to READY (us)"                      %.3f
         settle_us        "Opening to OUT within 1% of FS (us)"      %.3f
     }]
-    datasheet::generated results_track.rst [datasheet::corner_table $extracted track run.log {
+    datasheet::generated results_track.rst [datasheet::corner_table $track track run.log {
         track_high_ns "High range (ns)" %.0f
         track_low_ns  "Low range (ns)"  %.0f
     }]
@@ -318,14 +319,14 @@ set grid
 set key outside bottom center horizontal
 set xrange \[0:31\]
 plot '$data' using 1:2 with points pt 7 ps 1 title 'code 16, 27 C', \\
-     '' using 1:3 with points pt 5 ps 1 title 'best code, 27 C', \\
-     '' using 1:4 with points pt 9 ps 1 title 'best code, worst of -40 and 85 C'
+     '' using 1:3 with points pt 5 ps 1 title 'best code, 27 C, magnitude', \\
+     '' using 1:4 with points pt 9 ps 1 title 'best code, worst of -40 and 85 C, magnitude'
 "
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 3} {
-        puts stderr "usage: tclsh benches/datasheet.tcl EXTRACTED SCHEMATIC CORE"
+    if {[llength $argv] != 4} {
+        puts stderr "usage: tclsh benches/datasheet.tcl EXTRACTED SCHEMATIC CORE TRACK"
         exit 2
     }
     if {[catch {datasheet::main {*}$argv} message]} {
