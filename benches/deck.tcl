@@ -11,6 +11,16 @@ proc deck::environment {name} {
     return $::env($name)
 }
 
+proc deck::read_text {path} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # Bench body of a deck file, without its title line, with each KEY of
 # SUBSTITUTIONS replaced by its value. Markers are the values of control
 # lines such as "set load = {load}"; one left unfilled is an error.

@@ -8,6 +8,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches netlist.tcl]
+source [file join $root benches deck.tcl]
 
 namespace eval gates {
     variable supplies {VPWR VDD VPB VDD VGND VSS VNB VSS}
@@ -364,27 +365,13 @@ proc gates::subcircuit {module library} {
     return $text
 }
 
-# ============================================================================
-# Files
-# ============================================================================
-
-proc gates::read_text {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Writes the subcircuit of NETLIST to OUTPUT, and only when all of it maps
 proc gates::convert {netlist output library_path} {
-    set library [gates::library [gates::read_text $library_path]]
+    set library [gates::library [deck::read_text $library_path]]
     if {[dict size $library] == 0} {
         error "no subcircuit in $library_path"
     }
-    set module [gates::module [gates::read_text $netlist]]
+    set module [gates::module [deck::read_text $netlist]]
     set text [gates::subcircuit $module $library]
 
     set channel [open $output.tmp w]

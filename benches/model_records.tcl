@@ -18,19 +18,10 @@ namespace eval records {
     variable noise_points {1e3 10e3 100e3 1e6 10e6}
 }
 
-proc records::read_text {path} {
-    if {![file readable $path]} {
-        error "cannot read $path, run the model bench first"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
 
 # Deck header with the OSDI file, the temperature of the fit and both cards
 proc records::cards {root log} {
-    set figures [deck::figures [records::read_text $log]]
+    set figures [deck::figures [deck::read_text $log]]
     set parameters [fit::parse_parameters $figures]
     set osdi [file normalize [file join $root $model::osdi]]
     if {![file readable $osdi]} {
@@ -53,7 +44,7 @@ proc records::run {name text} {
     if {[catch {exec ngspice -b [file normalize $deck] > $log 2>@1} message]} {
         error "ngspice failed ($message), see $log"
     }
-    set output [records::read_text $log]
+    set output [deck::read_text $log]
     if {[regexp -line {^.*[Ee]rror.*$} $output line]} {
         error "ngspice reported: $line"
     }

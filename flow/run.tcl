@@ -12,15 +12,6 @@ namespace eval flow {
     }
 }
 
-proc flow::read_text {path} {
-    if {![file exists $path]} {
-        error "$path is missing"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
 
 # Value of a "figure NAME VALUE" line that a report session printed once
 proc flow::figure {output name} {
@@ -74,8 +65,8 @@ proc flow::main {root} {
     }
     puts [format "flow wall time: %.0f s on %d cores" $seconds $cores]
 
-    set drc [flow::route_errors [flow::read_text [file join $logs 5_2_route.json]]]
-    flow::read_text [file join $reports 5_route_drc.rpt]
+    set drc [flow::route_errors [deck::read_text [file join $logs 5_2_route.json]]]
+    deck::read_text [file join $reports 5_route_drc.rpt]
     foreach file {6_final.odb 6_final.spef} {
         if {![file exists [file join $results $file]]} {
             error "[file join $results $file] is missing"
@@ -93,7 +84,7 @@ proc flow::main {root} {
         if {[catch {exec openroad -exit -no_init -threads 1 [file join $root flow report.tcl] >& $log} message]} {
             error "the $corner report session failed ($message), see $log"
         }
-        set output [flow::read_text $log]
+        set output [deck::read_text $log]
         set setup [flow::figure $output setup_ns]
         set hold  [flow::figure $output hold_ns]
         if {max($setup, $hold) >= 100.0} {
