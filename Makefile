@@ -68,7 +68,7 @@ build/gds/tia_core.gds: layout/tia_core.tcl layout/common.tcl $(LEAVES:%=layout/
 # Range control, mapped on sky130hd cells for the transistor runs
 # ============================================================================
 
-logic: build/logic/range_ctrl.v
+logic: build/logic/range_ctrl.v build/logic/range_ctrl.spice
 
 build/logic/range_ctrl.v: rtl/range_ctrl.sv rtl/synth.tcl
 	@mkdir -p build/logic
@@ -96,64 +96,12 @@ flow:
 .PHONY: range-plot
 
 # The synthesised range_ctrl on the kit's transistor-level cells
-logic: build/logic/range_ctrl.spice
-
 build/logic/range_ctrl.spice: build/logic/range_ctrl.v benches/gates.tcl benches/netlist.tcl
 	tclsh benches/gates.tcl $< $@
 
 # Range change plot at tt, committed
 range-plot: all
 	tclsh benches/range_plot.tcl
-
-# ============================================================================
-# Runs
-# ============================================================================
-
-# Every channel bench at tt, one line of figures each
-TYPICAL := dc ac step loop noise supply bias startup trim
-
-typical: all
-	@for bench in $(TYPICAL); do \
-	    signoff sim $(CONFIG) $$bench --corner tt --samples 0 > build/typical_$$bench.log 2>&1; \
-	    grep "^$$bench tt:" build/typical_$$bench.log || { tail -5 build/typical_$$bench.log; exit 1; }; \
-	done
-
-test:
-	tclsh tests/run.tcl
-
-signoff: all
-	signoff run signoff/core.toml
-	signoff run $(CONFIG)
-
-# Block and channel benches at the corner crossings, outside CI
-crossings: all
-	tclsh benches/crossings.tcl
-
-# Typical step and AC plots and the core layout, committed
-plots: all
-	tclsh benches/plots.tcl
-	$(PYTHON_EXE) layout/plot.py build/gds/tia_core.gds doc/plots/tia_core_layout.png 900
-
-# ============================================================================
-# Datasheet
-# ============================================================================
-
-# Schematic column: every bench with a row, the drawn cells as schematics
-SCHEMATIC_BENCHES := dc ac step loop noise supply bias startup trim ota dac switch psrr
-
-schematic-results: all
-	signoff sim $(CONFIG) $(SCHEMATIC_BENCHES) --schematic -j 4 --out build/schematic
-
-# Track time of a sampled load, a bench with no row, so not in a sign-off run
-track-results: all
-	signoff sim $(CONFIG) track -j 5 --out build/track
-
-# Generated tables and offset plot, from the last whole sign-off runs
-datasheet:
-	tclsh benches/datasheet.tcl build/signoff/tia build/schematic build/signoff/core build/track
-
-clean:
-	rm -rf build
 
 # ============================================================================
 # Model
@@ -183,3 +131,53 @@ model-noise: model-fit
 	tclsh benches/model_records.tcl noise $(MODEL_FIT) build/model/noise.dat
 	@mkdir -p doc/plots
 	gnuplot benches/noise_model.gp
+
+# ============================================================================
+# Runs
+# ============================================================================
+
+# Every channel bench at tt, one line of figures each
+TYPICAL := dc ac step loop noise supply bias startup trim
+
+typical: all
+	@for bench in $(TYPICAL); do \
+	    signoff sim $(CONFIG) $$bench --corner tt --samples 0 > build/typical_$$bench.log 2>&1; \
+	    grep "^$$bench tt:" build/typical_$$bench.log || { tail -5 build/typical_$$bench.log; exit 1; }; \
+	done
+
+test:
+	tclsh tests/run.tcl
+
+signoff: all
+	signoff run signoff/core.toml
+	signoff run $(CONFIG)
+
+# Block and channel benches at the corner crossings, outside CI
+crossings: all
+	tclsh benches/crossings.tcl
+
+# Typical curves and the core layout, committed
+plots: all
+	tclsh benches/plots.tcl
+	$(PYTHON_EXE) layout/plot.py build/gds/tia_core.gds doc/plots/tia_core_layout.png 900
+
+# ============================================================================
+# Datasheet
+# ============================================================================
+
+# Schematic column: every bench with a row, the drawn cells as schematics
+SCHEMATIC_BENCHES := dc ac step loop noise supply bias startup trim ota dac switch psrr
+
+schematic-results: all
+	signoff sim $(CONFIG) $(SCHEMATIC_BENCHES) --schematic -j 4 --out build/schematic
+
+# Track time of a sampled load, a bench with no row, so not in a sign-off run
+track-results: all
+	signoff sim $(CONFIG) track -j 5 --out build/track
+
+# Generated tables and offset plot, from the last whole sign-off runs
+datasheet:
+	tclsh benches/datasheet.tcl build/signoff/tia build/schematic build/signoff/core build/track
+
+clean:
+	rm -rf build
