@@ -368,7 +368,7 @@ than 77 ns of setup slack.
    * - Fast corner, setup and hold slack
      - 79.176 ns, 0.192 ns
    * - Wall time of the flow
-     - 70 s on 3 cores
+     - 70 s and 82 s on 3 cores, in two sign-off runs
 
 7. Dynamic behaviour
 ====================
