@@ -6,6 +6,9 @@
 # sign-off run leaves it out and it is run on its own. Writes the doc/results*.rst include files
 # and doc/plots/offset_trim.png, all generated.
 
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches deck.tcl]
+
 namespace eval datasheet {}
 
 # Rows of a signoff spec/table.md, as dicts keyed by the header's words
@@ -13,9 +16,7 @@ proc datasheet::read_table {path} {
     if {![file exists $path]} {
         error "no results table: $path"
     }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
+    set lines [split [string trim [deck::read_text $path]] \n]
 
     set header [datasheet::cells [lindex $lines 0]]
     if {[lrange $header 0 2] ne {Row Limit Worst} || [lsearch $header Status] < 0} {
@@ -64,9 +65,7 @@ proc datasheet::bench_figure {directory bench log figure} {
         if {![file exists $path]} {
             error "no $log in $run"
         }
-        set channel [open $path r]
-        set text [read $channel]
-        close $channel
+        set text [deck::read_text $path]
         if {![regexp -line "^$figure = (\\S+)\$" $text -> value] || ![string is double -strict $value]} {
             error "no figure $figure in $path"
         }
@@ -215,6 +214,8 @@ proc datasheet::main {extracted schematic core track} {
 
     # Offset before and after trim over the mismatch samples
     set raw [datasheet::bench_figure $extracted trim command.log offset_raw_mv]
+    set trimmed [datasheet::bench_figure $extracted trim command.log offset_trimmed_mv]
+    set temp [datasheet::bench_figure $extracted trim command.log offset_temp_mv]
     set magnitudes {}
     dict for {run value} $raw {
         dict set magnitudes $run [expr {abs($value)}]
@@ -224,16 +225,15 @@ proc datasheet::main {extracted schematic core track} {
         [format %.3f [datasheet::sigma [dict values $raw]]]
     lassign [datasheet::worst $magnitudes max] value where
     lappend offsets "Code 16, worst sample" [datasheet::figure [format %.3f $value] $where]
-    foreach {name figure} {
-        "Best code, 27 C, worst sample"          offset_trimmed_mv
-        "Best code, -40 to 85 C, worst sample"   offset_temp_mv
-    } {
-        lassign [datasheet::worst [datasheet::bench_figure $extracted trim command.log $figure] max] value where
+    foreach {name values} [list \
+        "Best code, 27 C, worst sample"        $trimmed \
+        "Best code, -40 to 85 C, worst sample" $temp] {
+        lassign [datasheet::worst $values max] value where
         lappend offsets $name [datasheet::figure [format %.3f $value] $where]
     }
     datasheet::generated results_offset.rst [datasheet::figure_table "Offset (mV)" $offsets]
 
-    datasheet::offset_plot $extracted
+    datasheet::offset_plot $raw $trimmed $temp
     puts "wrote doc/results*.rst doc/plots/offset_trim.png"
 }
 
@@ -292,10 +292,7 @@ proc datasheet::generated {name text} {
 }
 
 # Offset of each mismatch sample at code 16 and at its best code
-proc datasheet::offset_plot {extracted} {
-    set raw [datasheet::bench_figure $extracted trim command.log offset_raw_mv]
-    set trimmed [datasheet::bench_figure $extracted trim command.log offset_trimmed_mv]
-    set temp [datasheet::bench_figure $extracted trim command.log offset_temp_mv]
+proc datasheet::offset_plot {raw trimmed temp} {
     if {[dict size $raw] != 30} {
         error "expected 30 trim samples, found [dict size $raw]"
     }

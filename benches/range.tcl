@@ -21,12 +21,7 @@ namespace eval range {
 # Columns of an ngspice wrdata file written with wr_singlescale and
 # wr_vecnames, as a dict from each name (v(...) dropped) to its values
 proc range::read_waves {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
+    set lines [split [string trim [deck::read_text $path]] \n]
     set names {}
     foreach word [regexp -all -inline {\S+} [lindex $lines 0]] {
         regsub {^v\((.*)\)$} $word {\1} word
@@ -326,9 +321,7 @@ proc range::report {waves finals vdd} {
 # A failed operating point goes on as a transient one and leaves the
 # latches metastable, so it voids the run
 proc range::check_log {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [deck::read_text $path]
     foreach pattern {{transient op} {gmin stepping failed} {source stepping failed} {timestep too small}} {
         if {[regexp -nocase -line "^.*$pattern.*\$" $text line]} {
             error "ngspice in [file tail $path]: [string trim $line]"
