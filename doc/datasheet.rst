@@ -19,8 +19,10 @@ the die. A local diode and wide-swing cascode mirror on the channel's own
 ground tap receive it, so a ground offset between the reference and the
 channel appears as common mode on the local mirror and not as a VGS error.
 A 10 mV shift of the local ground moves the bias currents by 0.024% at worst
-(bias bench). The same shift applied to a gate voltage sent from the
-reference moves them by 18.7% at tt.
+(ss_cold_rclow, bias bench on the extracted leaves in the sign-off run).
+The same shift applied to a gate voltage sent from the reference moves them
+by 18.7% at tt, from a copy of the mirror fed that way in the same bench
+(``signoff sim signoff/tia.toml bias --corner tt``, extracted).
 
 The range switches are transmission gates in force-and-sense form. The force
 gate of the selected range joins the far end of its resistor to the OTA
@@ -58,7 +60,8 @@ The blocks are listed below with their main devices.
        n-well on the tail, low-Vt NMOS mirror load, NMOS second stage
        (200/0.5) with a 200 µA PMOS source, Miller capacitor of 1.2 pF
        (cap_mim_m3_1) with a nulling resistor that puts a left-half-plane
-       zero near 24 MHz. GBW near 40 MHz at tt.
+       zero near 24 MHz. GBW of 39.0 MHz at tt (OTA block run of the model
+       bench, extracted).
    * - fb_net
      - The resistor array of both ranges, Cf of 2.2 pF (low range) and
        0.59 pF (high range), low-Vt force gates and sense gates, and the
@@ -545,7 +548,7 @@ pair is a common-centroid cross-quad with dummies in its own n-well inside a
 guard ring. The resistor units are parallel strips in one array with the
 high-range and low-range units placed symmetrically about its centre. The
 capacitance from IN to nets other than the terminals of its own devices is
-2.50 fF (coupling bench, extracted). ``signoff run signoff/core.toml`` holds
+2.50 fF (coupling bench on the extracted core, in the sign-off run). ``signoff run signoff/core.toml`` holds
 tia_core and each leaf to zero DRC errors in Magic and KLayout and to an
 LVS match.
 
