@@ -96,12 +96,12 @@ flow:
 .PHONY: range-plot
 
 # The synthesised range_ctrl on the kit's transistor-level cells
-build/logic/range_ctrl.spice: build/logic/range_ctrl.v benches/gates.tcl benches/netlist.tcl
-	tclsh benches/gates.tcl $< $@
+build/logic/range_ctrl.spice: build/logic/range_ctrl.v measure/gates.tcl measure/netlist.tcl
+	tclsh measure/gates.tcl $< $@
 
 # Range change plot at tt, committed
 range-plot: all
-	tclsh benches/range_plot.tcl
+	tclsh datasheet/range_plot.tcl
 
 # ============================================================================
 # Model
@@ -125,12 +125,12 @@ model-fit: all
 	@test -s $(MODEL_FIT)
 
 linearity: model-fit
-	tclsh benches/model_records.tcl linearity $(MODEL_FIT)
+	tclsh model/records.tcl linearity $(MODEL_FIT)
 
 model-noise: model-fit
-	tclsh benches/model_records.tcl noise $(MODEL_FIT) build/model/noise.dat
+	tclsh model/records.tcl noise $(MODEL_FIT) build/model/noise.dat
 	@mkdir -p doc/plots
-	gnuplot benches/noise_model.gp
+	gnuplot datasheet/noise_model.gp
 
 # ============================================================================
 # Runs
@@ -154,11 +154,11 @@ signoff: all
 
 # Block and channel benches at the corner crossings, outside CI
 crossings: all
-	tclsh benches/crossings.tcl
+	tclsh measure/crossings.tcl
 
 # Typical curves and the core layout, committed
 plots: all
-	tclsh benches/plots.tcl
+	tclsh datasheet/plots.tcl
 	$(PYTHON_EXE) layout/plot.py build/gds/tia_core.gds doc/plots/tia_core_layout.png 900
 
 # ============================================================================
@@ -177,7 +177,7 @@ track-results: all
 
 # Generated tables and offset plot, from the last whole sign-off runs
 datasheet:
-	tclsh benches/datasheet.tcl build/signoff/tia build/schematic build/signoff/core build/track
+	tclsh datasheet/datasheet.tcl build/signoff/tia build/schematic build/signoff/core build/track
 
 clean:
 	rm -rf build

@@ -6,8 +6,8 @@
 # VDD. An ammeter goes into the drain of each group in a copy of tia_ota.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root benches netlist.tcl]
-source [file join $root benches deck.tcl]
+source [file join $root measure netlist.tcl]
+source [file join $root measure deck.tcl]
 
 namespace eval bias {}
 

@@ -3,8 +3,8 @@
 # ----------------------------------------------------------------------------
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root benches netlist.tcl]
-source [file join $root benches deck.tcl]
+source [file join $root measure netlist.tcl]
+source [file join $root measure deck.tcl]
 
 proc main {} {
     set text [netlist::read_file [deck::environment SIGNOFF_NETLIST]]

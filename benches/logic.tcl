@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root benches deck.tcl]
+source [file join $root measure deck.tcl]
 
 namespace eval logic {}
 

@@ -3,9 +3,9 @@
 # ----------------------------------------------------------------------------
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root benches netlist.tcl]
-source [file join $root benches deck.tcl]
-source [file join $root benches model_fit.tcl]
+source [file join $root measure netlist.tcl]
+source [file join $root measure deck.tcl]
+source [file join $root measure model_fit.tcl]
 
 namespace eval model {
     variable osdi build/model/tia_channel.osdi

@@ -5,8 +5,8 @@
 # reads (pair, load, second stage, tail) are named from the netlist.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root benches netlist.tcl]
-source [file join $root benches deck.tcl]
+source [file join $root measure netlist.tcl]
+source [file join $root measure deck.tcl]
 
 namespace eval ota {}
 

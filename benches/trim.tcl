@@ -8,7 +8,7 @@
 # channel and fixture files included after the signoff header and netlist.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root benches trim_search.tcl]
+source [file join $root measure trim_search.tcl]
 
 proc environment {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {

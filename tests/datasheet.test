@@ -7,7 +7,7 @@ namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-source [file join $root benches datasheet.tcl]
+source [file join $root datasheet datasheet.tcl]
 set case [file join $here cases datasheet]
 
 # ============================================================================

@@ -7,7 +7,7 @@ namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-source [file join $root benches netlist.tcl]
+source [file join $root measure netlist.tcl]
 
 proc read_case {name} {
     set channel [open [file join $::here cases $name] r]

@@ -6,7 +6,7 @@ package require tcltest 2
 namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
-source [file join [file dirname $here] benches trim_search.tcl]
+source [file join [file dirname $here] measure trim_search.tcl]
 
 # ============================================================================
 # Helpers

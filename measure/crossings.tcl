@@ -1,12 +1,12 @@
 # ----------------------------------------------------------------------------
 # crossings.tcl : block and channel benches at the corner crossings
 # ----------------------------------------------------------------------------
-# Run once outside CI: tclsh benches/crossings.tcl [BENCH ...], every bench
+# Run once outside CI: tclsh measure/crossings.tcl [BENCH ...], every bench
 # below when none is named. Prints each bench's figures and every row it
 # misses, and exits 1 when a run gives no figures or a row cannot be judged.
 # Rows held at typical only are not judged here.
 
-set config   benches/crossings.toml
+set config   measure/crossings.toml
 set corners  {ff_hot_lowvdd_rchigh ff_hot_lowvdd_rclow ff_cold_rclow ss_cold_rchigh}
 set benches  {bias ota switch dac psrr dc ac step loop noise startup trim model range}
 set jobs     2

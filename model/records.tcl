@@ -2,8 +2,8 @@
 # model_records.tcl : linearity and noise records from the model
 # ----------------------------------------------------------------------------
 #
-#   tclsh benches/model_records.tcl linearity FIT_LOG
-#   tclsh benches/model_records.tcl noise FIT_LOG DATA
+#   tclsh model/records.tcl linearity FIT_LOG
+#   tclsh model/records.tcl noise FIT_LOG DATA
 #
 # FIT_LOG is the log of a model bench run, whose printed parameters give
 # the model cards. Started in the project root.

@@ -2,13 +2,13 @@
 # gates.tcl : Yosys gate netlist to transistor-level SPICE
 # ----------------------------------------------------------------------------
 #
-#   tclsh benches/gates.tcl NETLIST.v OUTPUT.spice ?LIBRARY.spice?
+#   tclsh measure/gates.tcl NETLIST.v OUTPUT.spice ?LIBRARY.spice?
 #
 # The library defaults to the kit's sky130_fd_sc_hd SPICE under $PDK_ROOT.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root benches netlist.tcl]
-source [file join $root benches deck.tcl]
+source [file join $root measure netlist.tcl]
+source [file join $root measure deck.tcl]
 
 namespace eval gates {
     variable supplies {VPWR VDD VPB VDD VGND VSS VNB VSS}
@@ -378,7 +378,7 @@ proc gates::convert {netlist output library_path} {
     puts $channel "* [string repeat - 76]"
     puts $channel "* [file tail $output] : [dict get $module name] on transistor-level cells"
     puts $channel "* [string repeat - 76]"
-    puts $channel "* Written by benches/gates.tcl from $netlist"
+    puts $channel "* Written by measure/gates.tcl from $netlist"
     puts $channel "* with the cells of $library_path"
     puts $channel ""
     puts -nonewline $channel $text
@@ -389,7 +389,7 @@ proc gates::convert {netlist output library_path} {
 
 proc gates::main {arguments} {
     if {[llength $arguments] < 2 || [llength $arguments] > 3} {
-        error "usage: tclsh benches/gates.tcl NETLIST.v OUTPUT.spice ?LIBRARY.spice?"
+        error "usage: tclsh measure/gates.tcl NETLIST.v OUTPUT.spice ?LIBRARY.spice?"
     }
     lassign $arguments netlist output library
     if {$library eq ""} {
