@@ -14,7 +14,7 @@ namespace eval bias_rx {}
 set bias_rx::sizes {
     cascode     nfet_01v8            4      1     1        "one per 2 uA unit, gate on IBIAS"
     bottom      nfet_01v8            4      2     1        "2 uA unit in moderate inversion"
-    R1          res_high_po_1p41     1.41   82    1        "20 kOhm, I*R near 0.2 V at tt"
+    R1          res_high_po_1p41     1.41   27.335 3       "20 kOhm in three series pieces, I*R near 0.2 V at tt"
     C1          cap_mim_m3_1         32     32    1        "2.1 pF on the bottom gate line"
 }
 
@@ -91,30 +91,36 @@ proc bias_rx::draw {} {
     set bus(BOTTOM_GATE,m2) [list [expr {$top + 1.66}] [expr {$top + 2.06}]]
     set bus(IB_OTA)         [list [expr {$top + 2.46}] [expr {$top + 2.86}]]
 
-    # Columns, with the IBIAS and gate verticals between R1 and the array
-    set ibias_x  {4.20 4.60}
-    set gate_x   {5.20 5.60}
-    set array_x  6.2
+    # Columns, with the IBIAS and gate verticals between R1 and the array.
+    # R1 is drawn as vertical pieces in series, which LVS merges into the
+    # one resistor of the schematic.
+    set r1_pitch  3.2
+    set r1_shift  [expr {([lindex $size(R1) 3] - 1) * $r1_pitch}]
+    set ibias_x  [list [expr {4.20 + $r1_shift}] [expr {4.60 + $r1_shift}]]
+    set gate_x   [list [expr {5.20 + $r1_shift}] [expr {5.60 + $r1_shift}]]
+    set array_x  [expr {6.2 + $r1_shift}]
     set pitch    [expr {max($bottom_l, $cascode_l) + 1.6}]
     set array_right [expr {$array_x + [llength $columns] * $pitch}]
     set dac_x    [list [expr {$array_right + 0.6}] [expr {$array_right + 1.0}]]
 
-    # C1 above the array, VSS brought up to its bottom plate on the right
-    set c1_x     [expr {$array_x + 1.8}]
-    set c1_y     [expr {[lindex $bus(IB_OTA) 1] + 2.2}]
+    # C1 beside the array, VSS brought up to its bottom plate on the right
+    set c1_x     [expr {[lindex $dac_x 1] + 2.0}]
+    set c1_y     3.0
     set c1_right [expr {$c1_x + $c1_w + 1.86}]
     set c1_mid   [expr {$c1_y + $c1_l / 2.0 + 0.2}]
-    set vss_left [expr {max([lindex $dac_x 1] + 1.5, $c1_right + 1.0)}]
+    set vss_left [expr {$c1_right + 1.0}]
     set vss_x    [list $vss_left [expr {$vss_left + 1.0}]]
 
-    # R1 on the left, its lower end on IBIAS and its upper end on the gate line
+    # R1 on the left, its first piece's lower end on IBIAS and its last
+    # piece's upper end on the gate line
     set r1_low   [expr {1.6 + 0.595}]
     set r1_high  [expr {$r1_low + $r1_l + 2.0}]
     set r1_top   [expr {1.6 - 0.265 + $r1_l + 5.82}]
-    set gate_top [expr {max($r1_high + 1.35, $c1_mid + 1.0)}]
+    set gate_top [expr {$r1_high + 1.35}]
 
     set width  [expr {ceil(([lindex $vss_x 1] + 1.0) * 2 - 1e-6) / 2.0}]
-    set height [expr {ceil(max($r1_top + 2.8, $c1_y + $c1_l + 4.0) * 2 - 1e-6) / 2.0}]
+    set height [expr {ceil(max($r1_top + 2.8, $c1_y + $c1_l + 4.0,
+                               [lindex $bus(IB_OTA) 1] + 3.0) * 2 - 1e-6) / 2.0}]
 
     cell_begin bias_rx
 
@@ -124,10 +130,11 @@ proc bias_rx::draw {} {
 
     rect metal1 0 0 $width 2
     rect metal1 0 [expr {$height - 2}] $width $height
-    rect psd 4.0 0.55 [expr {$width - 0.5}] 1.45
-    rect psc 4.3 0.83 [expr {$width - 0.8}] 1.17
-    rect locali 4.1 0.75 [expr {$width - 0.6}] 1.25
-    rect viali 4.3 0.83 [expr {$width - 0.8}] 1.17
+    set tie [expr {4.0 + $r1_shift}]
+    rect psd $tie 0.55 [expr {$width - 0.5}] 1.45
+    rect psc [expr {$tie + 0.3}] 0.83 [expr {$width - 0.8}] 1.17
+    rect locali [expr {$tie + 0.1}] 0.75 [expr {$width - 0.6}] 1.25
+    rect viali [expr {$tie + 0.3}] 0.83 [expr {$width - 0.8}] 1.17
 
     # ------------------------------------------------------------------------
     # Unit array
@@ -232,22 +239,41 @@ proc bias_rx::draw {} {
     # R1 and C1
     # ------------------------------------------------------------------------
 
-    # The ring's lower side lies in the VSS rail
-    device [lindex $size(R1) 0] R1 0.8 1.6 [list w $r1_w l $r1_l guard 1]
-    rect locali 0.715 1.45 3.425 1.75
-    rect viali 1.1 1.515 2.9 1.685
-    via via1 1.6 [expr {$r1_low + 0.3}] 2.5 [expr {$r1_low + 0.8}]
-    rect metal2 1.6 [expr {$r1_low + 0.25}] [lindex $ibias_x 1] [expr {$r1_low + 0.85}]
-    via via1 1.6 [expr {$r1_high + 0.8}] 2.5 [expr {$r1_high + 1.3}]
-    rect metal2 1.6 [expr {$r1_high + 0.75}] [lindex $gate_x 1] [expr {$r1_high + 1.35}]
+    # Pieces in series, low ends joined between pieces 1 and 2, high ends
+    # between 0 and 1. Each ring's lower side lies in the VSS rail.
+    set pieces [lindex $size(R1) 3]
+    for {set k 0} {$k < $pieces} {incr k} {
+        set x0 [expr {0.8 + $k * $r1_pitch}]
+        device [lindex $size(R1) 0] R1_$k $x0 1.6 [list w $r1_w l $r1_l guard 1]
+        rect locali [expr {$x0 - 0.085}] 1.45 [expr {$x0 + 2.625}] 1.75
+        rect viali [expr {$x0 + 0.3}] 1.515 [expr {$x0 + 2.1}] 1.685
+        set low_pad($k)  [list [expr {$x0 + 0.8}] [expr {$r1_low + 0.3}] [expr {$x0 + 1.7}] [expr {$r1_low + 0.8}]]
+        set high_pad($k) [list [expr {$x0 + 0.8}] [expr {$r1_high + 0.8}] [expr {$x0 + 1.7}] [expr {$r1_high + 1.3}]]
+    }
+    for {set k 0} {$k < $pieces - 1} {incr k} {
+        set ends [expr {$k % 2 == 0 ? "high_pad" : "low_pad"}]
+        lassign [set ${ends}($k)] x1 y1
+        lassign [set ${ends}([expr {$k + 1}])] - - x2 y2
+        rect metal1 $x1 $y1 $x2 $y2
+    }
+    lassign $low_pad(0) x1 y1 x2 y2
+    via via1 $x1 $y1 $x2 $y2
+    rect metal2 $x1 [expr {$y1 - 0.05}] [lindex $ibias_x 1] [expr {$y2 + 0.05}]
+    set last [expr {$pieces - 1}]
+    lassign [set [expr {$last % 2 == 0 ? "high_pad" : "low_pad"}]($last)] x1 y1 x2 y2
+    via via1 $x1 $y1 $x2 $y2
+    rect metal2 $x1 [expr {$y1 - 0.05}] [lindex $gate_x 1] [expr {$y2 + 0.05}]
 
+    # Top plate strapped over the array on met4 to the gate vertical
+    set strap_left [expr {[lindex $gate_x 0] - 0.2}]
+    set strap_right [expr {[lindex $gate_x 1] + 0.2}]
     # Bottom plate on VSS, so that it shields the gate line from the routing
     # below and from the substrate
     device [lindex $size(C1) 0] C1 $c1_x $c1_y [list w $c1_w l $c1_l wmax 0 lmax 0]
-    rect metal4 5.0 [expr {$c1_mid - 0.8}] [expr {$c1_x + 0.6}] $c1_mid
-    rect metal3 5.0 [expr {$c1_mid - 0.9}] 5.8 [expr {$c1_mid + 1.4}]
-    via via3 5.2 [expr {$c1_mid - 0.6}] 5.6 [expr {$c1_mid - 0.2}]
-    via via2 5.2 [expr {$c1_mid + 0.5}] 5.6 [expr {$c1_mid + 0.9}]
+    rect metal4 $strap_left [expr {$c1_mid - 0.8}] [expr {$c1_x + 0.6}] $c1_mid
+    rect metal3 $strap_left [expr {$c1_mid - 0.9}] $strap_right [expr {$c1_mid + 1.4}]
+    via via3 [lindex $gate_x 0] [expr {$c1_mid - 0.6}] [lindex $gate_x 1] [expr {$c1_mid - 0.2}]
+    via via2 [lindex $gate_x 0] [expr {$c1_mid + 0.5}] [lindex $gate_x 1] [expr {$c1_mid + 0.9}]
     set plate [expr {$c1_right - 1.16}]
     set vss_y [expr {$c1_y + 6.5}]
     via via2 $plate [expr {$vss_y - 0.4}] [expr {$plate + 0.4}] [expr {$vss_y + 0.4}]
@@ -267,7 +293,7 @@ proc bias_rx::draw {} {
     set ports [list \
         VDD    metal1 [list 0 [expr {$height - 2}] $width $height] \
         VSS    metal1 [list 0 0 $width 2] \
-        IBIAS  metal2 [list 3.9 0 4.9 1.2] \
+        IBIAS  metal2 [list [expr {[lindex $ibias_x 0] - 0.3}] 0 [expr {[lindex $ibias_x 1] + 0.3}] 1.2] \
         IB_OTA metal2 [list [expr {$width - 1.2}] [expr {$y1 - 0.4}] $width [expr {$y2 + 0.4}]] \
         IB_DAC metal2 [list [expr {[lindex $dac_x 0] - 0.3}] 0 [expr {[lindex $dac_x 1] + 0.3}] 1.2]]
     pins $ports

@@ -188,7 +188,8 @@ proc tia_ota::draw {} {
     set rows [expr {int(ceil(double($units) / $columns))}]
     set unit_finger [expr {double($width) / $fingers}]
     set unit_width [mos_width $model $length $fingers]
-    set end_width [mos_width $model $length 2]
+    set end_fingers 1
+    set end_width [mos_width $model $length $end_fingers]
     set row_channel 2.0
     set row_pitch [expr {$unit_finger + 2.6 + $row_channel}]
     set array_y [expr {[lindex $tail_track 1] + 3.2}]
@@ -543,7 +544,7 @@ proc tia_ota::draw {} {
         rect metal2 7.0 [expr {$strap + 0.1}] [lindex $vdd_x 1] [expr {$strap + 0.9}]
         cross [lindex $vdd_x 0] [lindex $vdd_x 1] [list [expr {$strap + 0.1}] [expr {$strap + 0.9}]]
 
-        foreach {x count} [list 7.0 2 $end_right 2] {
+        foreach {x count} [list 7.0 $end_fingers $end_right $end_fingers] {
             set dummy [mos $model UD$row[expr {int($x)}] $x [expr {$y - 0.19}] $finger_width $length $count bottom]
             rect metal1 [expr {[lindex [dict get $dummy strips] 0] - 0.115}] [expr {$strap + 0.5}] \
                 [expr {[lindex [dict get $dummy strips] end] + 0.115}] [expr {$diff + 0.1}]
