@@ -251,6 +251,7 @@ proc tia_ota::draw {} {
     }
     lassign $out_bus y1 y2
     rect metal2 [lindex $out_x 0] $y1 [lindex [dict get $m5 strips] end-1] $y2
+    set out_pin [list [lindex $out_x 0] 0 [lindex $out_x 1] $y2]
     cross [expr {[lindex $out_x 0] + 0.1}] [expr {[lindex $out_x 1] - 0.1}] $out_bus
     lassign [dict get $m5 pad] p1 p2
     lassign [dict get $m5 poly] x1 x2
@@ -599,10 +600,6 @@ proc tia_ota::draw {} {
             lassign $row_bus($net) y1 y2
             set spine [set [string tolower $net]_x]
             set x2 [expr {$x2 + 0.16}]
-            if {$net eq "OUT" && $row == $rows - 1} {
-                set x2 $cell_width
-                set out_pin [list [expr {$cell_width - 1.2}] [expr {$y1 - 0.2}] $cell_width [expr {$y2 + 0.2}]]
-            }
             rect metal2 [lindex $spine 0] $y1 $x2 $y2
             if {$net eq "TAIL"} {
                 set tail_end $x2
