@@ -47,7 +47,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LEAVES  := bias_rx tia_ota fb_net
 MAGIC    = magic -dnull -noconsole -rcfile $(MAGICRC)
 
-layout: build/gds/tia_core.gds $(LEAVES:%=build/gds/%.gds)
+layout: build/gds/tia_channel.gds build/gds/tia_core.gds $(LEAVES:%=build/gds/%.gds) build/gds/trim_dac.gds
 
 # A leaf on its own, while drawing it
 build/gds/%.gds: layout/%.tcl layout/common.tcl
@@ -56,13 +56,20 @@ build/gds/%.gds: layout/%.tcl layout/common.tcl
 	echo 'source layout/$*.tcl; quit -noprompt' | $(MAGIC) > build/layout/$*.log 2>&1
 	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
 
-# The core draws its three leaves again in a session of its own, and writes
-# only its own GDS
+# The core and the channel draw their leaves again in a session of their
+# own, and write only their own GDS
 build/gds/tia_core.gds: layout/tia_core.tcl layout/common.tcl $(LEAVES:%=layout/%.tcl)
 	@mkdir -p build/gds build/layout
 	@rm -f $@
 	echo 'source layout/tia_core.tcl; quit -noprompt' | $(MAGIC) > build/layout/tia_core.log 2>&1
 	@test -s $@ || { tail -20 build/layout/tia_core.log; exit 1; }
+
+build/gds/tia_channel.gds: layout/tia_channel.tcl layout/tia_core.tcl layout/trim_dac.tcl \
+                           layout/common.tcl $(LEAVES:%=layout/%.tcl)
+	@mkdir -p build/gds build/layout
+	@rm -f $@
+	echo 'source layout/tia_channel.tcl; quit -noprompt' | $(MAGIC) > build/layout/tia_channel.log 2>&1
+	@test -s $@ || { tail -20 build/layout/tia_channel.log; exit 1; }
 
 # ============================================================================
 # Range control, mapped on sky130hd cells for the transistor runs

@@ -3,7 +3,6 @@ nildrop-tia ac testbench
 * ac.sp : closed-loop -3 dB bandwidth at three input levels
 * ----------------------------------------------------------------------------
 
-.include cells/tia_channel.spice
 .include benches/fixture.spice
 
 * ============================================================================

@@ -6,17 +6,15 @@ nildrop-tia core testbench
 .include benches/fixture.spice
 
 * ============================================================================
-* Core with the channel's sources and loads, no trim DAC
+* Core with the channel's sources, loads and trim DAC
 * ============================================================================
-* The DAC's two outputs are replaced by equal 0.9 uA sources from VDD, its
-* share at code 16, and IB_DAC sinks from VDD.
 .subckt core_bench IN OUT VSSL VDDS GREF params: range=1
-xcore    VDDS VSSL ibias vref IN OUT fhi flo shi slo VDDS trim_a trim_b
+xcore    VDDS VSSL ibias vref IN OUT fhi flo shi slo ib_dac trim_a trim_b
 +        tia_core
+xdac     VDDS VSSL ib_dac trim4 trim3 trim2 trim1 trim0 trim_a trim_b
++        trim_dac
 xsrc     ibias vref fhi flo shi slo trim4 trim3 trim2 trim1 trim0 VSSL VDDS GREF
 +        tia_sources range={range} code=16 shift=0
-ita      VDDS     trim_a   0.9u
-itb      VDDS     trim_b   0.9u
 cdet     IN       VSSL     5p
 cadc     OUT      VSSL     2p
 .ends core_bench

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# coupling.tcl : IN coupling of the extracted core
+# coupling.tcl : IN coupling of the extracted channel
 # ----------------------------------------------------------------------------
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -9,12 +9,12 @@ source [file join $root measure deck.tcl]
 proc main {} {
     set text [netlist::read_file [deck::environment SIGNOFF_NETLIST]]
 
-    set body [netlist::subcircuit $text tia_core]
+    set body [netlist::subcircuit $text tia_channel]
     if {[llength [dict get $body capacitors]] == 0} {
-        error "tia_core holds no capacitor, so it was not extracted"
+        error "tia_channel holds no capacitor, so it was not extracted"
     }
     if {[lsearch -exact [dict get $body ports] in] < 0} {
-        error "tia_core has no port IN"
+        error "tia_channel has no port IN"
     }
 
     # Capacitance to the terminals of IN's own devices is part of them

@@ -3,7 +3,6 @@ nildrop-tia dc testbench
 * dc.sp : transimpedance, range ratio and full-scale error
 * ----------------------------------------------------------------------------
 
-.include cells/tia_channel.spice
 .include benches/fixture.spice
 
 * ============================================================================

@@ -3,35 +3,26 @@ nildrop-tia loop testbench
 * loop.sp : loop gain and phase margin at three input levels
 * ----------------------------------------------------------------------------
 
-.include benches/fixture.spice
+* Deck body of the loop command (benches/loop.tcl), which writes
+* tia_channel_probed, the extracted channel with OTA_OUT split into the
+* OTA side and the far side, and includes the fixture.
 
 * ============================================================================
-* Core leaves wired as in tia_core, with a probe at OTA_OUT
+* Channel with a probe in OTA_OUT
 * ============================================================================
 * Middlebrook double injection: a series voltage and a shunt current at the
-* break, one AC run each. The probe sits between the OTA output (a) and the
-* feedback network (b), so the loading of both sides stays in the loop. The
-* photocurrent sets the operating point, because the second-stage current
-* and the force gate resistance both move with the output level.
+* break, one AC run each. The photocurrent sets the operating point, because
+* the second-stage current and the force gate resistance both move with the
+* output level.
 .subckt tia_probed IN OUT VSSL VDDS GREF params: range=1 photo=0
-xbias    VDDS VSSL ibias ib_ota ib_dac                   bias_rx
-xota     VDDS VSSL vref IN a ib_ota trim_a trim_b         tia_ota
-xfb      VDDS VSSL IN b OUT fhi flo shi slo              fb_net
-xdac     VDDS VSSL ib_dac trim4 trim3 trim2 trim1 trim0 trim_a trim_b trim_dac
+xch      VDDS VSSL ibias vref IN OUT fhi flo shi slo
++        trim4 trim3 trim2 trim1 trim0 a b
++        tia_channel_probed
 xsrc     ibias vref fhi flo shi slo trim4 trim3 trim2 trim1 trim0 VSSL VDDS GREF
 +        tia_sources range={range} code=16 shift=0
 vinj     b        a        dc 0 ac 1
 iinj     0        b        dc 0 ac 0
 iph      IN       VSSL     dc {photo}
-cwire_in      IN       VSSL     15f
-cwire_ota_out b        VSSL     25f
-cwire_couple  IN       b        2f
-cwire_ib_ota  ib_ota   VSSL     10f
-cwire_vref    vref     VSSL     10f
-cwire_ib_dac  ib_dac   VSSL     15f
-cwire_trim_a  trim_a   VSSL     20f
-cwire_trim_b  trim_b   VSSL     20f
-cwire_out     OUT      VSSL     30f
 cdet     IN       VSSL     5p
 cadc     OUT      VSSL     2p
 .ends tia_probed

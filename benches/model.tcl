@@ -102,7 +102,7 @@ proc model::bandwidths {root parameters} {
     # The transistor deck is the ac bench itself, with its includes made
     # absolute because the deck runs in the run folder
     set includes {}
-    foreach name {cells/tia_channel.spice benches/fixture.spice} {
+    foreach name {benches/fixture.spice} {
         lappend includes ".include $name" ".include \"[file join $root $name]\""
     }
     set channel_figures [deck::run channel_ac "channel ac" "" \

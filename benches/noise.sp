@@ -3,7 +3,6 @@ nildrop-tia noise testbench
 * noise.sp : high-range input current noise at 100 kHz
 * ----------------------------------------------------------------------------
 
-.include cells/tia_channel.spice
 .include benches/fixture.spice
 
 * ============================================================================

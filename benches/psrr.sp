@@ -3,7 +3,6 @@ nildrop-tia psrr testbench
 * psrr.sp : supply rejection at OUT, both ranges
 * ----------------------------------------------------------------------------
 
-.include cells/tia_channel.spice
 .include benches/fixture.spice
 
 * ============================================================================

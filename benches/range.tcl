@@ -337,7 +337,6 @@ proc range::main {root} {
     foreach path [list \
             [file join $pdk sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice] \
             [file join $root build logic range_ctrl.spice] \
-            [file join $root cells tia_channel.spice] \
             [file join $root benches fixture.spice]] {
         if {![file readable $path]} {
             error "cannot read $path"

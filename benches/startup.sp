@@ -3,7 +3,6 @@ nildrop-tia startup testbench
 * startup.sp : settling after a 10 us supply ramp, mid-scale input
 * ----------------------------------------------------------------------------
 
-.include cells/tia_channel.spice
 .include benches/fixture.spice
 
 * ============================================================================

@@ -3,7 +3,6 @@ nildrop-tia step testbench
 * step.sp : overshoot on 10% full-scale current steps, both ranges
 * ----------------------------------------------------------------------------
 
-.include cells/tia_channel.spice
 .include benches/fixture.spice
 
 * ============================================================================

@@ -3,7 +3,6 @@ nildrop-tia supply testbench
 * supply.sp : channel supply current, both ranges, zero and full scale
 * ----------------------------------------------------------------------------
 
-.include cells/tia_channel.spice
 .include benches/fixture.spice
 
 * ============================================================================

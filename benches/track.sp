@@ -3,7 +3,6 @@ nildrop-tia track testbench
 * track.sp : track time of a sampled 2 pF load reset to VSS
 * ----------------------------------------------------------------------------
 
-.include cells/tia_channel.spice
 .include benches/fixture.spice
 
 * ============================================================================

@@ -40,7 +40,6 @@ proc main {root arguments} {
         set channel_files $arguments
     } else {
         set channel_files {
-            cells/tia_channel.spice
             benches/fixture.spice
         }
     }

@@ -3,7 +3,6 @@ nildrop-tia waveform testbench
 * wave.sp : response curves of both ranges for the datasheet plots
 * ----------------------------------------------------------------------------
 
-.include cells/tia_channel.spice
 .include benches/fixture.spice
 
 * ============================================================================

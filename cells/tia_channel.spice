@@ -13,12 +13,4 @@ xcore    VDD VSS IBIAS VREF IN OUT FHI FLO SHI SLO ib_dac trim_a trim_b
 xdac     VDD VSS ib_dac TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 trim_a trim_b
 +        trim_dac
 
-* ============================================================================
-* Estimated wire loads between core and DAC
-* ============================================================================
-cwire_ib_dac  ib_dac   VSS      15f
-cwire_trim_a  trim_a   VSS      20f
-cwire_trim_b  trim_b   VSS      20f
-cwire_out     OUT      VSS      30f
-
 .ends tia_channel

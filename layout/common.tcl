@@ -96,3 +96,70 @@ proc device {model name x y parameters} {
     select clear
     return $bbox
 }
+
+# ============================================================================
+# Placement and wiring of leaves in a level above
+# ============================================================================
+
+# Places LEAF with its outline's lower-left corner at x y, flipped left to
+# right when sideways is 1, and keeps the transform for port_at
+proc place {leaf x y {sideways 0}} {
+    global size_of placement
+    box ${x}um ${y}um ${x}um ${y}um
+    set instance [getcell $leaf child 0 0]
+    if {$sideways} {
+        select cell $instance
+        sideways
+        select clear
+    }
+    set placement($leaf) [list $x $y {*}$size_of($leaf) $sideways]
+    return $instance
+}
+
+# Port box of a placed leaf in the coordinates of the level above
+proc port_at {leaf port} {
+    global port_box placement
+    lassign $placement($leaf) x y width height sideways
+    lassign $port_box($leaf,$port) x1 y1 x2 y2
+    if {$sideways} {
+        lassign [list [expr {$width - $x2}] [expr {$width - $x1}]] x1 x2
+    }
+    return [list [expr {$x1 + $x}] [expr {$y1 + $y}] [expr {$x2 + $x}] [expr {$y2 + $y}]]
+}
+
+proc centre_of {box} {
+    lassign $box x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+}
+
+# Orthogonal path through the points x0 y0 x1 y1 ..., each segment width
+# wide with its ends grown by half the width, so that corners close
+proc path {layer width points} {
+    set half [expr {$width / 2.0}]
+    foreach {x1 y1} [lrange $points 0 end-2] {x2 y2} [lrange $points 2 end] {
+        if {$x2 eq ""} {
+            break
+        }
+        rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+            [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
+    }
+}
+
+# Via between two metals centred on x y, with a pad on every metal between
+proc via_stack {from to x y} {
+    set order {metal1 metal2 metal3 metal4 metal5}
+    set cuts  {via1 via2 via3 via4}
+    set sizes {via1 {0.30 0.50} via2 {0.40 0.60} via3 {0.40 0.70} via4 {1.20 1.60}}
+    set first [lsearch $order $from]
+    set last [lsearch $order $to]
+    for {set level $first} {$level < $last} {incr level} {
+        set cut [lindex $cuts $level]
+        lassign [dict get $sizes $cut] size pad
+        set h [expr {$pad / 2.0}]
+        foreach metal [lrange $order $level [expr {$level + 1}]] {
+            rect $metal [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+        }
+        set h [expr {$size / 2.0}]
+        rect $cut [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    }
+}

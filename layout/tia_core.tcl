@@ -1,170 +1,184 @@
 # ----------------------------------------------------------------------------
-# tia_core.tcl : amplifier core, three leaves and their wiring
+# tia_core.tcl : amplifier core, three leaves stacked at the column pitch
 # ----------------------------------------------------------------------------
 
 set layout_dir [file dirname [file normalize [info script]]]
+if {![info exists core_only]} {
+    set core_only 1
+}
 set write_gds 0
 source [file join $layout_dir common.tcl]
 foreach leaf {bias_rx tia_ota fb_net} {
     source [file join $layout_dir $leaf.tcl]
 }
-set write_gds 1
+
+namespace eval tia_core {}
 
 # ============================================================================
 # Floorplan
 # ============================================================================
-# Leaves sit in one row on a common VSS line. The channels between them carry
-# only the nets of their two neighbours, and the core's ports leave through
-# the channel below.
+# The OTA sits on top with its PMOS array under the VDD rail, fb_net below it
+# sharing its VSS rail, and the bias receiver at the bottom, flipped so that
+# IB_OTA faces the left routing channel. The left channel carries IB up and
+# VREF, TRIM_A and TRIM_B down; the right channel carries OUT and the range
+# enables down. IN joins the OTA's right edge to fb_net in the gap above it.
 
-set channel    10.0
-set below      8.0
-set above      4.0
-set wire       0.8
-set rail       2.0
-set strap      3.0
+set tia_core::pitch    120.0
+set tia_core::left     3.0
+set tia_core::gap_vdd  3.0
+set tia_core::gap_vss  7.0
+set tia_core::wire     0.4
 
-set x 0.0
-foreach leaf {bias_rx tia_ota fb_net} {
-    set origin($leaf) $x
-    lassign $size_of($leaf) width height
-    set x [expr {$x + $width + $channel}]
-}
-set core_width [expr {$x - $channel}]
-set core_height 0.0
-foreach leaf {bias_rx tia_ota fb_net} {
-    set core_height [expr {max($core_height, [lindex $size_of($leaf) 1])}]
+# Left channel lines, x centres
+set tia_core::line_x {
+    VREF    0.5
+    TRIM_B  1.3
+    TRIM_A  2.1
+    IB      1.0
 }
 
-# Port box of a leaf in core coordinates
-proc port_of {leaf port} {
-    global port_box origin
-    lassign $port_box($leaf,$port) x1 y1 x2 y2
-    set dx $origin($leaf)
-    return [list [expr {$x1 + $dx}] $y1 [expr {$x2 + $dx}] $y2]
-}
+proc tia_core::draw {} {
+    global size_of
+    variable pitch
+    variable left
+    variable gap_vdd
+    variable gap_vss
+    variable wire
+    variable line_x
 
-proc centre_y {box} {
-    lassign $box x1 y1 x2 y2
-    return [expr {($y1 + $y2) / 2.0}]
-}
+    lassign $size_of(bias_rx) bias_width bias_height
+    lassign $size_of(fb_net) fb_width fb_height
+    lassign $size_of(tia_ota) ota_width ota_height
 
-proc centre_x {box} {
-    lassign $box x1 y1 x2 y2
-    return [expr {($x1 + $x2) / 2.0}]
-}
-
-# Horizontal and vertical metal segments of width $wire
-proc run_x {layer x1 x2 y} {
-    global wire
-    set half [expr {$wire / 2.0}]
-    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] \
-        [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
-}
-
-proc run_y {layer x y1 y2} {
-    global wire
-    set half [expr {$wire / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] \
-        [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
-}
-
-# Metal2 from a right-edge port of one leaf to a left-edge port of the next,
-# with its vertical jog at x_jog
-proc link {from from_port to to_port x_jog} {
-    set a [port_of $from $from_port]
-    set b [port_of $to $to_port]
-    set ya [centre_y $a]
-    set yb [centre_y $b]
-    run_x metal2 [lindex $a 0] $x_jog $ya
-    run_y metal2 $x_jog $ya $yb
-    run_x metal2 $x_jog [lindex $b 2] $yb
-}
-
-# A bottom-edge port taken down to the core's lower edge and labelled there
-proc drop {leaf port name index} {
-    global below wire
-    set box [port_of $leaf $port]
-    set x [centre_x $box]
-    set half [expr {$wire / 2.0}]
-    run_y metal2 $x [lindex $box 3] [expr {-$below + $half}]
-    pin $name metal2 [expr {$x - $half}] [expr {-$below}] [expr {$x + $half}] \
-        [expr {-$below + 2 * $wire}] $index
-}
-
-# ============================================================================
-# Core cell
-# ============================================================================
-
-cell_begin tia_core
-
-foreach leaf {bias_rx tia_ota fb_net} {
-    box $origin($leaf)um 0um $origin($leaf)um 0um
-    getcell $leaf child 0 0
-}
-
-# ============================================================================
-# Supplies
-# ============================================================================
-# VSS: the leaves' bottom rails are joined across the channels. VDD: each
-# leaf's top rail is strapped at both ends up to one bus above the tallest
-# leaf.
-
-set vdd_bottom [expr {$core_height + $above}]
-set vdd_top    [expr {$vdd_bottom + $rail}]
-rect metal1 0 0 $core_width $rail
-pin VSS metal1 0 0 $rail $rail 2
-rect metal1 0 $vdd_bottom $core_width $vdd_top
-pin VDD metal1 0 $vdd_bottom $rail $vdd_top 1
-foreach leaf {bias_rx tia_ota fb_net} {
-    lassign $size_of($leaf) width height
-    set x1 $origin($leaf)
-    set x2 [expr {$x1 + $width}]
-    foreach x [list $x1 [expr {$x2 - $strap}]] {
-        rect metal1 $x [expr {$height - $rail}] [expr {$x + $strap}] $vdd_bottom
+    set fb_x  [expr {max($left, $pitch - $fb_width)}]
+    set fb_y  [expr {$bias_height + $gap_vdd}]
+    set gap_y [expr {$fb_y + $fb_height}]
+    set ota_y [expr {$gap_y + $gap_vss}]
+    set top   [expr {$ota_y + $ota_height}]
+    if {$fb_x + $fb_width > $pitch || $left + $ota_width > $pitch - 2.0} {
+        error "leaves wider than the $pitch um pitch"
     }
+
+    cell_begin tia_core
+    place bias_rx $left 0 1
+    place fb_net $fb_x $fb_y
+    place tia_ota $left $ota_y
+
+    # ------------------------------------------------------------------------
+    # Supplies
+    # ------------------------------------------------------------------------
+    # VSS: bottom rail, and the band between fb_net and the OTA, joined by a
+    # met3 strap down the right edge. VDD: the band between the bias receiver
+    # and fb_net, and the top rail, joined by a met4 strap down the left edge.
+
+    # The rails facing each other across a gap are joined by narrow straps,
+    # not filled, so that no met1 wider than 3 um lies beside a leaf's own
+    # metal.
+    rect metal1 0 0 $pitch 2
+    rect metal1 0 [expr {$top - 2}] $pitch $top
+    foreach {y1 y2} [list [expr {$gap_y - 2}] $gap_y $ota_y [expr {$ota_y + 2}] \
+                         [expr {$bias_height - 2}] $bias_height $fb_y [expr {$fb_y + 2}]] {
+        rect metal1 0 $y1 $pitch $y2
+    }
+    for {set x 4.0} {$x < $pitch} {set x [expr {$x + 12.0}]} {
+        rect metal1 $x $gap_y [expr {$x + 1.0}] $ota_y
+        rect metal1 $x $bias_height [expr {$x + 1.0}] $fb_y
+    }
+
+    set strap [expr {$pitch - 0.6}]
+    path metal3 0.8 [list $strap 1.0 $strap [expr {$gap_y - 1.0}]]
+    via_stack metal1 metal3 $strap 1.0
+    via_stack metal1 metal3 $strap [expr {$gap_y - 1.0}]
+
+    set band [expr {$bias_height - 1.0}]
+    path metal4 0.8 [list 6.0 $band 0.6 $band 0.6 [expr {$top - 1.0}] 1.6 [expr {$top - 1.0}]]
+    via_stack metal1 metal4 6.0 $band
+    via_stack metal1 metal4 1.6 [expr {$top - 1.0}]
+
+    # ------------------------------------------------------------------------
+    # IB, from the bias receiver up the left channel to the OTA
+    # ------------------------------------------------------------------------
+
+    set x [dict get $line_x IB]
+    lassign [centre_of [port_at bias_rx IB_OTA]] x1 y1
+    lassign [centre_of [port_at tia_ota IB]] x2 y2
+    path metal2 $wire [list $x1 $y1 $x $y1 $x $y2 $x2 $y2]
+
+    # ------------------------------------------------------------------------
+    # OTA ports down into the gap above fb_net
+    # ------------------------------------------------------------------------
+    # VREF and the trim nodes turn left on met3, the leftmost line on the
+    # highest track, so that no turn crosses another line.
+
+    foreach {port net track} {INP VREF 4.5 TRIM_B TRIM_B 3.5 TRIM_A TRIM_A 2.5} {
+        set x [dict get $line_x $net]
+        lassign [port_at tia_ota $port] x1 y1 x2 y2
+        set xp [expr {($x1 + $x2) / 2.0}]
+        set y [expr {$gap_y + $track}]
+        path metal2 $wire [list $xp $y1 $xp $y]
+        via_stack metal2 metal3 $xp $y
+        path metal3 $wire [list $xp $y $x $y $x 0]
+    }
+
+    # OTA output across to fb_net, nearest the OTA
+    lassign [port_at tia_ota OUT] x1 y1 x2 y2
+    lassign [port_at fb_net OTA_OUT] u1 v1 u2 v2
+    set y [expr {$gap_y + 5.5}]
+    path metal2 0.6 [list [expr {($x1 + $x2) / 2.0}] $y1 [expr {($x1 + $x2) / 2.0}] $y \
+        [expr {($u1 + $u2) / 2.0}] $y [expr {($u1 + $u2) / 2.0}] $v2]
+
+    # IN from the OTA's right edge down to fb_net, labelled on its jog
+    lassign [centre_of [port_at tia_ota INN]] x1 y1
+    lassign [port_at fb_net IN] u1 v1 u2 v2
+    set x [expr {$left + $ota_width + 1.5}]
+    set y [expr {$gap_y + 2.0}]
+    set u [expr {($u1 + $u2) / 2.0}]
+    path metal2 $wire [list $x1 $y1 $x $y1 $x $y $u $y $u $v2]
+    set in_box [list [expr {$u + 1.0}] [expr {$y - $wire / 2.0}] [expr {$u + 2.0}] [expr {$y + $wire / 2.0}]]
+
+    # ------------------------------------------------------------------------
+    # fb_net's lower ports down the right channel
+    # ------------------------------------------------------------------------
+
+    foreach port {OUT FHI FLO SHI SLO} {
+        lassign [port_at fb_net $port] x1 y1 x2 y2
+        set x [expr {($x1 + $x2) / 2.0}]
+        path metal2 $wire [list $x $y2 $x 0]
+        set foot($port) [list [expr {$x - $wire / 2.0}] 0 [expr {$x + $wire / 2.0}] 1.0]
+    }
+
+    # ------------------------------------------------------------------------
+    # Ports, in the order of cells/tia_core.spice
+    # ------------------------------------------------------------------------
+
+    set index 0
+    foreach {name layer shape} [list \
+        VDD    metal1 [list 0 [expr {$top - 2}] $pitch $top] \
+        VSS    metal1 [list 0 0 $pitch 2] \
+        IBIAS  metal2 [port_at bias_rx IBIAS] \
+        VREF   metal3 {} \
+        IN     metal2 $in_box \
+        OUT    metal2 $foot(OUT) \
+        FHI    metal2 $foot(FHI) \
+        FLO    metal2 $foot(FLO) \
+        SHI    metal2 $foot(SHI) \
+        SLO    metal2 $foot(SLO) \
+        IB_DAC metal2 [port_at bias_rx IB_DAC] \
+        TRIM_A metal3 {} \
+        TRIM_B metal3 {}] {
+        incr index
+        if {$shape eq {}} {
+            set x [dict get $line_x $name]
+            set shape [list [expr {$x - $wire / 2.0}] 0 [expr {$x + $wire / 2.0}] 1.0]
+        }
+        pin $name $layer {*}$shape $index
+    }
+
+    cell_size tia_core $pitch $top
 }
 
-# ============================================================================
-# Wiring between the leaves
-# ============================================================================
-# IN runs below OTA_OUT in the OTA to feedback channel, each jog at its own
-# side of the channel, so the two never run side by side.
-
-set bias_right [expr {$origin(bias_rx) + [lindex $size_of(bias_rx) 0]}]
-set ota_right  [expr {$origin(tia_ota) + [lindex $size_of(tia_ota) 0]}]
-
-link bias_rx IB_OTA tia_ota IB [expr {$bias_right + $channel / 2.0}]
-
-set in_top [expr {max([centre_y [port_of tia_ota INN]], [centre_y [port_of fb_net IN]])}]
-set out_bottom [expr {min([centre_y [port_of tia_ota OUT]], [centre_y [port_of fb_net OTA_OUT]])}]
-if {$out_bottom - $in_top < 10.0} {
-    error "IN and OTA_OUT come within 10 um in the channel"
+tia_core::draw
+if {$core_only} {
+    set write_gds 1
+    cell_end tia_core
 }
-link tia_ota INN fb_net IN [expr {$ota_right + 2.5}]
-link tia_ota OUT fb_net OTA_OUT [expr {$ota_right + $channel - 2.5}]
-
-# IN is labelled on its own jog
-set in_box [port_of fb_net IN]
-set in_x [expr {$ota_right + 2.5}]
-set in_y [centre_y $in_box]
-pin IN metal2 [expr {$in_x - $wire / 2.0}] [expr {$in_y - $wire / 2.0}] \
-    [expr {$in_x + $wire / 2.0}] [expr {$in_y + $wire / 2.0}] 5
-
-# ============================================================================
-# Ports through the channel below
-# ============================================================================
-
-drop bias_rx IBIAS  IBIAS  3
-drop tia_ota INP    VREF   4
-drop fb_net  OUT    OUT    6
-drop fb_net  FHI    FHI    7
-drop fb_net  FLO    FLO    8
-drop fb_net  SHI    SHI    9
-drop fb_net  SLO    SLO    10
-drop bias_rx IB_DAC IB_DAC 11
-drop tia_ota TRIM_A TRIM_A 12
-drop tia_ota TRIM_B TRIM_B 13
-
-cell_size tia_core $core_width $vdd_top
-cell_end tia_core

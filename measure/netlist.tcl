@@ -223,3 +223,87 @@ proc netlist::devices_on {body pattern gate sides} {
     }
     return $found
 }
+
+# ============================================================================
+# Loop break in a flat netlist
+# ============================================================================
+
+# Copy of subcircuit NAME as NEW_NAME with NET split in two: every device
+# for which ON_FAR returns 1 moves to the new net FAR, the rest stay on NET.
+# ON_FAR gets the element's kind (first letter), its nodes, the position of
+# NET among them and its model. NET and FAR are added to the ports.
+proc netlist::split_net {text name new_name net far on_far} {
+    set name [string tolower $name]
+    set net [string tolower $net]
+    set inside 0
+    set found 0
+    set moved 0
+    set kept 0
+    set result {}
+    foreach line [netlist::lines $text] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {!$inside} {
+            if {$first eq ".subckt" && [string tolower [lindex $words 1]] eq $name} {
+                set inside 1
+                set found 1
+                set ports [lrange $words 2 end]
+                set split [lsearch -exact [string tolower $ports] params:]
+                if {$split < 0} {
+                    lappend result [join [list .subckt $new_name {*}$ports $net $far]]
+                } else {
+                    lappend result [join [list .subckt $new_name {*}[lrange $ports 0 $split-1] \
+                        $net $far {*}[lrange $ports $split end]]]
+                }
+            }
+            continue
+        }
+        if {$first eq ".ends"} {
+            lappend result ".ends $new_name"
+            set inside 0
+            break
+        }
+        set positional 0
+        foreach word $words {
+            if {[string first = $word] >= 0} {
+                break
+            }
+            incr positional
+        }
+        switch -- [string index $first 0] {
+            x       { set nodes [lrange $words 1 $positional-2]; set model [lindex $words $positional-1] }
+            m       { set nodes [lrange $words 1 4]; set model [lindex $words 5] }
+            .       { lappend result $line; continue }
+            default { set nodes [lrange $words 1 2]; set model [lindex $words 3] }
+        }
+        set position [lsearch -exact [string tolower $nodes] $net]
+        if {$position < 0} {
+            lappend result $line
+            continue
+        }
+        if {[{*}$on_far [string index $first 0] [string tolower $nodes] $position [string tolower $model]]} {
+            incr moved
+            set index 1
+            foreach node $nodes {
+                if {[string tolower $node] eq $net} {
+                    lset words $index $far
+                }
+                incr index
+            }
+            lappend result [join $words]
+        } else {
+            incr kept
+            lappend result $line
+        }
+    }
+    if {!$found} {
+        error "no subcircuit $name"
+    }
+    if {$inside} {
+        error "subcircuit $name has no .ends"
+    }
+    if {$moved == 0 || $kept == 0} {
+        error "splitting $net of $name left $kept devices on it and moved $moved"
+    }
+    return [join $result \n]
+}

@@ -123,7 +123,7 @@ proc run_coupling {netlist} {
 }
 
 test command-figure {the command prints the figure in fF} -body {
-    lassign [run_coupling [file join $here cases core_coupling.spice]] status output
+    lassign [run_coupling [file join $here cases channel_coupling.spice]] status output
     list $status [regexp {in_coupling_ff = 4\.0000} $output]
 } -result {0 1}
 
@@ -131,9 +131,61 @@ test command-no-netlist {no netlist is an error} -body {
     lindex [run_coupling ""] 0
 } -result 1
 
-test command-not-extracted {a core without capacitors is an error} -body {
-    set path [makeFile ".subckt tia_core IN A\nX1 IN A m\n.ends\n" schematic_core.spice]
+test command-not-extracted {a channel without capacitors is an error} -body {
+    set path [makeFile ".subckt tia_channel IN A\nX1 IN A m\n.ends\n" schematic_channel.spice]
     lindex [run_coupling $path] 0
 } -result 1
+
+
+# ============================================================================
+# Loop break
+# ============================================================================
+
+source [file join $root benches loop.tcl]
+
+proc split_case {} {
+    netlist::split_net [read_case probe_split.spice] tia_channel tia_channel_probed \
+        xcore_ota_out far loop::on_far
+}
+
+test split-ports {the probed copy has both sides as ports} -body {
+    lindex [split [split_case] \n] 0
+} -result {.subckt tia_channel_probed VDD VSS IN OUT xcore_ota_out far}
+
+test split-force-gates {the force gates move to the far side, nothing else} -body {
+    set moved {}
+    foreach line [split [split_case] \n] {
+        if {[regexp {\mfar\M} $line] && ![string match .subckt* $line]} {
+            lappend moved [lindex $line 0]
+        }
+    }
+    set moved
+} -result {X3 X4}
+
+test split-kept {the second stage, Cc and the wire capacitance stay} -body {
+    set kept {}
+    foreach line [split [split_case] \n] {
+        if {[regexp {\mxcore_ota_out\M} $line] && ![string match .subckt* $line]} {
+            lappend kept [lindex $line 0]
+        }
+    }
+    set kept
+} -result {X0 X1 X2 C0 C1}
+
+test split-continuation {a continued line is joined before it is rewritten} -body {
+    regexp {X3 xcore_xfb_rng_hi xcore_xfb_fhi_off far VDD \S+ ad=2.9 pd=20.29 as=5.8} [split_case]
+} -result 1
+
+test split-nothing-moved {a net with no force gate on it is an error} -body {
+    netlist::split_net [read_case probe_split.spice] tia_channel probed xcore_xota_zero far loop::on_far
+} -returnCodes error -match glob -result {splitting xcore_xota_zero of tia_channel left 1 devices on it and moved 0}
+
+test split-no-subcircuit {a missing subcircuit is an error} -body {
+    netlist::split_net [read_case probe_split.spice] tia_core probed xcore_ota_out far loop::on_far
+} -returnCodes error -result {no subcircuit tia_core}
+
+test split-no-ends {a subcircuit without .ends is an error} -body {
+    netlist::split_net ".subckt tia_channel A\nX1 A B m" tia_channel probed a far loop::on_far
+} -returnCodes error -result {subcircuit tia_channel has no .ends}
 
 cleanupTests

@@ -1,0 +1,44 @@
+# ----------------------------------------------------------------------------
+# loop.tcl : loop gain with the probe in the drawn OTA_OUT net
+# ----------------------------------------------------------------------------
+# The probe goes into the extracted channel, so that the drawn coupling
+# between OTA_OUT, the range nodes and IN stays in the loop. Extraction
+# renumbers devices, so the net is split by what each device joins: the
+# second stage's transistors (their other side on a supply), Cc and the wire
+# capacitance stay on the OTA side, the force gates move to the far side.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root measure netlist.tcl]
+source [file join $root measure deck.tcl]
+
+namespace eval loop {
+    variable cell tia_channel
+    variable net  xcore_ota_out
+}
+
+# A force gate: a transistor on the net whose other side is no supply
+proc loop::on_far {kind nodes position model} {
+    if {$kind ni {x m} || ![string match *fet* $model]} {
+        return 0
+    }
+    if {$position ni {0 2}} {
+        return 0
+    }
+    set other [lindex $nodes [expr {2 - $position}]]
+    return [expr {$other ni {vdd vss}}]
+}
+
+proc loop::main {root} {
+    variable cell
+    variable net
+    set text [netlist::read_file [deck::environment SIGNOFF_NETLIST]]
+    set probed [netlist::split_net $text $cell ${cell}_probed $net ${net}_far loop::on_far]
+    set fixture [file normalize [file join $root benches fixture.spice]]
+    set figures [deck::run loop "loop gain" "$probed\n.include \"$fixture\"" \
+        [deck::body [file join $root benches loop.sp] {}] pm_low_deg]
+    puts [join $figures \n]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    deck::command loop {loop::main $root}
+}
