@@ -105,7 +105,7 @@ namespace eval fb_net {
         if {$gate_end eq "top"} {
             set diff_bottom [expr {$bottom + 0.475}]
         } else {
-            set diff_bottom [expr {$bottom + 0.835}]
+            set diff_bottom [expr {$bottom + ([string match p* $model] ? 0.835 : 0.785)}]
         }
         set gap [expr {[string match p* $model] ? 0.205 : 0.16}]
         if {$gate_end eq "top"} {
@@ -145,24 +145,50 @@ namespace eval fb_net {
         return $via_x
     }
 
-    # Gate contacts joined and widened for a via, metal2 from there to
-    # height y
+    # Gate contacts joined and widened for a via on the side away from the
+    # channel, metal2 from there to height y
     proc gate_to {dev y} {
         set cx [dict get $dev cx]
         set gy [dict get $dev gate_y]
         set reach [expr {([dict get $dev fingers] - 1) * [dict get $dev pitch] / 2.0 + 0.155}]
         box5 metal1 [expr {$cx - $reach}] $gy [expr {$cx + $reach}] [expr {$gy + 0.23}]
-        box5 metal1 [expr {$cx - 0.2}] $gy [expr {$cx + 0.2}] [expr {$gy + 0.55}]
-        contact via1 $cx [expr {$gy + 0.3}]
-        wire_y metal2 $cx [expr {$gy + 0.3}] $y 0.4
+        if {$y > $gy} {
+            box5 metal1 [expr {$cx - 0.2}] $gy [expr {$cx + 0.2}] [expr {$gy + 0.55}]
+            set via_y [expr {$gy + 0.3}]
+        } else {
+            box5 metal1 [expr {$cx - 0.2}] [expr {$gy - 0.32}] [expr {$cx + 0.2}] [expr {$gy + 0.23}]
+            set via_y [expr {$gy - 0.07}]
+        }
+        contact via1 $cx $via_y
+        wire_y metal2 $cx $via_y $y 0.4
     }
 
-    # Series link between the pads of two neighbouring strips
+    # Moves the selection by dx dy um
+    proc shift {dx dy} {
+        if {$dx > 0} { move e ${dx}um } elseif {$dx < 0} { move w [expr {-$dx}]um }
+        if {$dy > 0} { move n ${dy}um } elseif {$dy < 0} { move s [expr {-$dy}]um }
+    }
+
+    # A resistor unit lying along x, lower-left corner at x y
+    proc strip {name x y} {
+        variable size
+        lassign $size(R) model w l
+        device $model $name 0 0 [list w $w l $l guard 0]
+        select cell $name
+        rotate 90
+        select cell $name
+        set scale [expr {[cif scale out] * 1.0}]
+        lassign [box values] x1 y1
+        shift [expr {$x - $x1 * $scale}] [expr {$y - $y1 * $scale}]
+        select clear
+    }
+
+    # Series link between the pads of two neighbouring strips, strip centres
+    # y1 above y2, pad from x1 to x2
     proc pad_link {x1 x2 y1 y2} {
-        box5 metal1 [expr {$x1 + 0.605}] $y1 [expr {$x2 - 0.605}] $y2
+        box5 metal1 $x1 [expr {$y2 - 0.605}] $x2 [expr {$y1 + 0.605}]
     }
 }
-
 # ============================================================================
 # Cell
 # ============================================================================
@@ -177,175 +203,63 @@ proc fb_net::draw {} {
     # ========================================================================
     # Floorplan
     # ========================================================================
-    # Capacitors along the bottom, the resistor array above the low-range
-    # one, the range gates right of the array, the drivers top right.
+    # The resistor array along the top under the VSS rail, with IN and both
+    # range nodes at its right end. Below it the tracks to the range gates,
+    # then from left to right the gates over their wiring, the drivers, and
+    # the two capacitors under the array's right end. OUT and the enables
+    # reach the bottom right through a channel under the capacitors.
 
-    # The bottom plate reaches 0.2 um past the MIM on three sides and
-    # 1.66 um on the side of its contact strip.
     set rail      2.0
-    set cap_y     3.0
-    set c0_x      4.0
-    set c0_right  [expr {$c0_x + $c0_w + 1.86}]
-    set c1_x      [expr {$c0_right + 2.0}]
-    set c1_right  [expr {$c1_x + $c1_w + 1.86}]
-    set cap_top   [expr {$cap_y + max($c0_l, $c1_l) + 0.4}]
+    set ota_x     1.4
+    set in_x      100.0
 
-    # A strip is its body, 0.16 um shorter than L, with a 2.16 um contact
-    # head at each end; the metal1 pads sit inside the heads.
+    # Channel rows, lowest first, and their ports in the same order
+    set channel_y0 3.0
+    set port_x0   104.5
+    set index 0
+    foreach name {OUT FHI FLO SHI SLO} {
+        set row($name)  [expr {$channel_y0 + 0.8 * $index}]
+        set port($name) [expr {$port_x0 + 2.0 * $index}]
+        incr index
+    }
+
+    # A strip is 1.41 um tall at a 1.89 um pitch, its heads 2.16 um long
+    # with the metal1 pads inside them. The left end keeps 2.1 um inside
+    # the ring for the long links.
     set pitch     1.89
     set ring      0.6
-    set ring_x1   4.0
-    set body      [expr {($unit_l - 0.16) / 2.0}]
-    set head      [expr {$body + 2.16}]
-    set centre_y  [expr {$cap_top + 8.33 + $head + 1.605}]
-    set strips {}
-    for {set k 0} {$k < 16} {incr k} {
-        lappend strips [expr {$ring_x1 + $ring + 1.0 + $unit_w / 2.0 + $k * $pitch}]
-    }
-    set ring_x2   [expr {[lindex $strips 15] + $unit_w / 2.0 + 1.0 + $ring}]
-    set ring_y1   [expr {$centre_y - $head - 1.605}]
-    set ring_y2   [expr {$centre_y + $head + 2.705}]
-    set pad_low   [expr {$centre_y - $body - 2.13}]
-    set pad_high  [expr {$centre_y - $body - 0.025}]
-    set top_low   [expr {$centre_y + $body + 0.025}]
-    set top_high  [expr {$centre_y + $body + 2.13}]
+    set ring_x1   3.0
+    set strip_x1  [expr {$ring_x1 + $ring + 2.105}]
+    set strip_x2  [expr {$strip_x1 + $unit_l + 4.16}]
+    set ring_x2   [expr {$strip_x2 + 1.005 + $ring}]
+    set pad_left  [list [expr {$strip_x1 + 0.03}] [expr {$strip_x1 + 2.135}]]
+    set pad_right [list [expr {$strip_x2 - 2.135}] [expr {$strip_x2 - 0.03}]]
+    set head_x    [expr {$strip_x2 - 1.08}]
 
-    # IN, then the tracks under the range gates from the bottom up. A range
-    # node floats in the other range and passes whatever reaches it on to
-    # IN through its Cf, so each lies between two VSS shields, away from
-    # OTA_OUT and OUT. These two share one track, end to end, laid over the
-    # bottom rings of the gates, so that a range strip runs beside a signal
-    # strip only inside its gate. ota_x sets the left end of the row so
-    # that its right end, and with it OUT and the enables, stays where the
-    # core takes them.
-    set in_y      [expr {$cap_top + 2.1}]
-    set track(RNG_HI)  [expr {$cap_top + 5.83}]
-    set shield_low     [expr {$cap_top + 6.73}]
-    set track(RNG_LO)  [expr {$cap_top + 7.63}]
-    set shield_high    [expr {$cap_top + 8.53}]
-    set gate_y0   [expr {$cap_top + 10.83}]
-    set track(OTA_OUT) [expr {$gate_y0 + 0.2}]
-    set track(OUT)     $track(OTA_OUT)
-    set ota_x     41.06
-
-    set height    [expr {ceil($ring_y2 + 3.9)}]
-    set ota_y     [expr {$height - 3.0}]
-
-    # ========================================================================
-    # Resistor array
-    # ========================================================================
-    # Strips 0 and 15 are dummies. Strips 6 to 9 are the low range, 6 in
-    # series with 9 and 7 with 8. Strips 1 to 5 and 10 to 14 are the high
-    # range, from IN at 5 out to 1, across to 14 and back to RNG_HI at 10.
-
-    for {set k 0} {$k < 16} {incr k} {
-        set name [expr {$k == 0 || $k == 15 ? "RD$k" : "R$k"}]
-        device res_high_po_1p41 $name [expr {[lindex $strips $k] - $unit_w / 2.0}] \
-            [expr {$centre_y - $head}] [list w $unit_w l $unit_l guard 0]
+    # Driver rows: PMOS on the VDD rail, NMOS above, then their VSS row
+    set p_row     [expr {$rail + 0.8}]
+    set chains_width [expr {3 * 2.2}]
+    foreach name {M9 M11 M13 M15 M17 M19 M21 M23} {
+        # a MOSFET's outline is L + 1.43 um wide
+        set chains_width [expr {$chains_width + [lindex $size($name) 2] + 1.43}]
     }
 
-    # Tap ring on VSS. Only its top and bottom are contacted, so that the
-    # ties on its sides land on bare local interconnect.
-    foreach layer {psubdiff locali} {
-        box5 $layer $ring_x1 $ring_y1 $ring_x2 [expr {$ring_y1 + $ring}]
-        box5 $layer $ring_x1 [expr {$ring_y2 - $ring}] $ring_x2 $ring_y2
-        box5 $layer $ring_x1 $ring_y1 [expr {$ring_x1 + $ring}] $ring_y2
-        box5 $layer [expr {$ring_x2 - $ring}] $ring_y1 $ring_x2 $ring_y2
+    # The row heights come from a trial pair, removed again
+    set trial(p) [mos M9 0 $p_row top]
+    set n_row [expr {[dict get $trial(p) top] + 0.265 + 1.6}]
+    set trial(n) [mos M10 0 $n_row bottom]
+    set vss_row [expr {[dict get $trial(n) top] + 0.265 + 0.9}]
+    foreach name {M9 M10} {
+        select cell $name
+        delete
     }
-    set inset [expr {$ring / 2.0 - 0.125}]
-    box5 psc [expr {$ring_x1 + 0.6}] [expr {$ring_y1 + $inset}] \
-        [expr {$ring_x2 - 0.6}] [expr {$ring_y1 + $ring - $inset}]
-    box5 psc [expr {$ring_x1 + 0.6}] [expr {$ring_y2 - $ring + $inset}] \
-        [expr {$ring_x2 - 0.6}] [expr {$ring_y2 - $inset}]
-
-    set ring_left  [expr {$ring_x1 + $ring / 2.0}]
-    set ring_right [expr {$ring_x2 - $ring / 2.0}]
-    set ring_low   [expr {$ring_y1 + $ring / 2.0}]
-    tap_tie $ring_left $ring_low
-    wire_x metal1 1.4 $ring_left $ring_low 0.6
-    box5 metal1 1.4 0 2.0 [expr {$ring_low + 0.3}]
-
-    # Dummies tied to the ring at both ends
-    foreach k {0 15} ring_x [list $ring_left $ring_right] {
-        foreach y [list [expr {($pad_low + $pad_high) / 2.0}] [expr {($top_low + $top_high) / 2.0}]] {
-            tap_tie $ring_x $y
-            wire_x metal1 $ring_x [lindex $strips $k] $y 0.8
-        }
-    }
-
-    # Series links between neighbouring pads
-    foreach k {2 4 7 10 12} {
-        pad_link [lindex $strips $k] [lindex $strips $k+1] $top_low $top_high
-    }
-    foreach k {1 3 11 13} {
-        pad_link [lindex $strips $k] [lindex $strips $k+1] $pad_low $pad_high
-    }
-
-    # Low-range link 6 to 9 over the link 7 to 8, high-range link 1 to 14
-    # above both
-    foreach {a b row} [list 6 9 [expr {$top_high + 0.535}] 1 14 [expr {$top_high + 1.335}]] {
-        wire_x metal1 [expr {[lindex $strips $a] - 0.2}] [expr {[lindex $strips $b] + 0.2}] $row 0.4
-        foreach k [list $a $b] {
-            set x [lindex $strips $k]
-            box5 metal1 [expr {$x - 0.2}] [expr {$top_high - 0.2}] [expr {$x + 0.2}] [expr {$row + 0.2}]
-        }
-    }
-
-    # IN on strips 5 to 7, RNG_LO on 8 and 9, RNG_HI on 10
-    foreach k {5 6 8} {
-        pad_link [lindex $strips $k] [lindex $strips $k+1] $pad_low $pad_high
-    }
-
-    # ========================================================================
-    # Capacitors
-    # ========================================================================
-    # The low-range capacitor is mirrored so that both bottom-plate contact
-    # strips face outwards and the top plates meet in the gap between them.
-    # The generator limits a side to 30 um unless told otherwise.
-
-    device cap_mim_m3_1 C0 $c0_x $cap_y [list w $c0_w l $c0_l wmax 100 lmax 100]
-    select cell C0
-    sideways
-    select cell C0
-    set shift [expr {$c0_x - [lindex [box values] 0] * [cif scale out]}]
-    move e ${shift}um
     select clear
-    device cap_mim_m3_1 C1 $c1_x $cap_y [list w $c1_w l $c1_l wmax 100 lmax 100]
 
-    set c1_mid [expr {$cap_y + ($c1_l + 0.4) / 2.0}]
-    box5 metal4 [expr {$c0_right - 0.6}] [expr {$c1_mid - 2.0}] [expr {$c1_x + 0.9}] [expr {$c1_mid + 2.0}]
-
-    # ========================================================================
-    # IN
-    # ========================================================================
-    # From strip 6 straight down to the low-range top plate and out to the
-    # left edge, crossed only by the ring's VSS tie. The metal3 pad keeps
-    # 1.34 um from the capacitor (capm.11).
-
-    set in_x [lindex $strips 6]
-    box5 metal1 [expr {$in_x - 0.3}] [expr {$in_y - 0.3}] [expr {$in_x + 0.3}] [expr {$pad_low + 0.3}]
-    contact via1 $in_x $in_y
-    wire_x metal2 0 [expr {$in_x + 0.25}] $in_y 0.8
-    set stack_x [expr {$in_x - 2.6}]
-    contact via2 [expr {$stack_x + 1.3}] $in_y
-    box5 metal3 [expr {$stack_x - 0.5}] [expr {$cap_top + 1.4}] [expr {$stack_x + 1.7}] [expr {$in_y + 0.4}]
-    contact via3 $stack_x [expr {$cap_top + 1.85}]
-    box5 metal4 [expr {$stack_x - 0.4}] [expr {$cap_top - 0.7}] [expr {$stack_x + 0.4}] [expr {$cap_top + 2.2}]
-
-    # ========================================================================
-    # Range nodes
-    # ========================================================================
-
-    set lo_x [expr {([lindex $strips 8] + [lindex $strips 9]) / 2.0}]
-    box5 metal1 [expr {$lo_x - 0.29}] [expr {$track(RNG_LO) - 0.3}] [expr {$lo_x + 0.29}] [expr {$pad_low + 0.3}]
-    contact via1 $lo_x $track(RNG_LO)
-    wire_y metal2 $lo_x [expr {$cap_top + 1.0}] $track(RNG_LO) 0.74
-    box5 metal3 [expr {$lo_x - 0.5}] [expr {$cap_top - 0.2}] [expr {$lo_x + 0.5}] [expr {$cap_top + 1.8}]
-    contact via2 $lo_x [expr {$cap_top + 1.3}]
-
-    set hi_x [lindex $strips 10]
-    box5 metal1 [expr {$hi_x - 0.3}] [expr {$track(RNG_HI) - 0.3}] [expr {$hi_x + 0.3}] [expr {$pad_low + 0.3}]
-    contact via1 $hi_x $track(RNG_HI)
+    # Twelve wiring lanes over the drivers, then the gate row
+    set lanes     12
+    set lane_y0   [expr {$vss_row + 1.2}]
+    set over_y    [expr {$lane_y0 + 0.9 * ($lanes - 1) + 1.5}]
+    set gate_y0   [expr {$over_y + 1.2}]
 
     # ========================================================================
     # Range gates
@@ -355,38 +269,210 @@ proc fb_net::draw {} {
     # are folded with the range node on the middle strip, between the two
     # gates, so that it never faces the well or the ring on VDD; the two
     # PMOS of a pair share a ring. Each NMOS has a ring of its own, with
-    # VSS on metal1 between the two of a pair. Each strip goes down to its
-    # track and each gate up to the driver wiring.
+    # VSS on metal1 between the two of a pair. Each strip goes up to its
+    # track and each gate down to the driver wiring.
 
     set x [expr {$ota_x + 3.0}]
     foreach {group gap} {{M2 M4} 1.88 M1 0.6 M3 1.88 {M6 M8} 1.88 M5 0.6 M7 0} {
         foreach name $group {
-            set dev($name) [mos $name $x $gate_y0 top]
+            set dev($name) [mos $name $x $gate_y0 bottom]
             set x [expr {$x + [dict get $dev($name) width]}]
         }
         set x [expr {$x + $gap}]
     }
     set n_right $x
-
-    # OUT, the drivers and the enable lanes right of the gates and of C1
-    set right_of  [expr {max($c1_right, $n_right)}]
-    set out_x     [on_grid [expr {$right_of + 3.0}]]
-    set chain_x0  [on_grid [expr {$out_x + 1.5}]]
-    set chains_width [expr {3 * 2.2}]
-    foreach name {M9 M11 M13 M15 M17 M19 M21 M23} {
-        # a MOSFET's outline is L + 1.43 um wide
-        set chains_width [expr {$chains_width + [lindex $size($name) 2] + 1.43}]
+    set gate_top 0.0
+    foreach name {M1 M2 M3 M4 M5 M6 M7 M8} {
+        set gate_top [expr {max($gate_top, [dict get $dev($name) top])}]
     }
-    set lane_x0   [on_grid [expr {$chain_x0 + $chains_width + 2.0}]]
-    set width     [expr {ceil($lane_x0 + 8.3)}]
 
+    # Capacitors: C0 under the array's right end, C1 left of it, tops level
+    set out_x     [on_grid [expr {$n_right + 3.0}]]
+    set chain_x0  [on_grid [expr {$out_x + 1.5}]]
+    set lane_x0   [on_grid [expr {$chain_x0 + $chains_width + 2.0}]]
+    set vss_x     [expr {$lane_x0 + 6.0 + 1.5}]
+    set cap_y     7.0
+    set cap_top   [expr {$cap_y + max($c0_l, $c1_l) + 0.4}]
+    set c1_x      [expr {$vss_x + 1.0}]
+    set c1_right  [expr {$c1_x + $c1_w + 1.86}]
+    set c0_x      [expr {$c1_right + 2.0}]
+    set c0_right  [expr {$c0_x + $c0_w + 1.86}]
+    set width     [expr {max(118.0, ceil($c0_right + 0.5))}]
+
+    # Tracks from the gates up: the shared signal row over the top rings,
+    # a shield, the low range (sense, force), a shield, the high range
+    # (force, sense). Each range's force and sense tracks leave its last
+    # contact separately.
+    set track(OTA_OUT)  [expr {max($gate_top + 0.065, $cap_top + 1.9)}]
+    set track(OUT)      $track(OTA_OUT)
+    set shield_low      [expr {$track(OTA_OUT) + 1.0}]
+    set track(LO_FORCE) [expr {$shield_low + 0.9}]
+    set track(LO_SENSE) [expr {$shield_low + 1.8}]
+    set shield_high     [expr {$shield_low + 2.7}]
+    set track(HI_FORCE) [expr {$shield_low + 3.6}]
+    set track(HI_SENSE) [expr {$shield_low + 4.5}]
+
+    # Drops from the array's right end, in the order of their rows
+    set drop(HI_SENSE) [expr {$head_x - 0.76}]
+    set drop(HI_FORCE) [expr {$head_x - 0.06}]
+    set drop(LO_SENSE) [expr {$head_x + 0.64}]
+    set drop(LO_FORCE) [expr {$head_x + 1.34}]
+
+    set ring_y1   [expr {$track(HI_SENSE) + 0.9}]
+    set ring_y2   [expr {$ring_y1 + 2 * $ring + 2.0 + 15 * $pitch + $unit_w}]
+    set height    [expr {ceil($ring_y2 + 0.5 + $rail)}]
+    for {set k 0} {$k < 16} {incr k} {
+        lappend rows [expr {$ring_y2 - $ring - 1.0 - $unit_w / 2.0 - $k * $pitch}]
+    }
+
+    # ========================================================================
+    # Resistor array
+    # ========================================================================
+    # Strips are counted from the top; 0 and 15 are dummies. Strips 6 to 9
+    # are the low range, 6 in series with 9 and 7 with 8. Strips 1 to 5
+    # and 10 to 14 are the high range, from IN at 1 down to 5, across to
+    # 10 and down to RNG_HI at 14.
+
+    for {set k 0} {$k < 16} {incr k} {
+        set name [expr {$k == 0 || $k == 15 ? "RD$k" : "R$k"}]
+        strip $name $strip_x1 [expr {[lindex $rows $k] - $unit_w / 2.0}]
+    }
+
+    # Tap ring on VSS, contacted and strapped on metal1 on all four legs
+    set inset [expr {$ring / 2.0 - 0.125}]
+    foreach {x1 y1 x2 y2} [list \
+        $ring_x1 $ring_y1 $ring_x2 [expr {$ring_y1 + $ring}] \
+        $ring_x1 [expr {$ring_y2 - $ring}] $ring_x2 $ring_y2 \
+        $ring_x1 $ring_y1 [expr {$ring_x1 + $ring}] $ring_y2 \
+        [expr {$ring_x2 - $ring}] $ring_y1 $ring_x2 $ring_y2] {
+        foreach layer {psubdiff locali metal1} {
+            box5 $layer $x1 $y1 $x2 $y2
+        }
+    }
+    foreach {x1 y1 x2 y2} [list \
+        [expr {$ring_x1 + 0.6}] [expr {$ring_y1 + $inset}] [expr {$ring_x2 - 0.6}] [expr {$ring_y1 + $ring - $inset}] \
+        [expr {$ring_x1 + 0.6}] [expr {$ring_y2 - $ring + $inset}] [expr {$ring_x2 - 0.6}] [expr {$ring_y2 - $inset}] \
+        [expr {$ring_x1 + $inset}] [expr {$ring_y1 + 0.6}] [expr {$ring_x1 + $ring - $inset}] [expr {$ring_y2 - 0.6}] \
+        [expr {$ring_x2 - $ring + $inset}] [expr {$ring_y1 + 0.6}] [expr {$ring_x2 - $inset}] [expr {$ring_y2 - 0.6}]] {
+        box5 psc $x1 $y1 $x2 $y2
+        box5 viali $x1 $y1 $x2 $y2
+    }
+    box5 metal1 $ring_x1 [expr {$ring_y2 - 0.3}] $ring_x2 [expr {$height - $rail + 0.1}]
+
+    # Dummies tied to the ring's top and bottom legs at both ends
+    foreach k {0 15} edge [list [expr {$ring_y2 - 0.3}] [expr {$ring_y1 + 0.3}]] {
+        set y [lindex $rows $k]
+        foreach pad [list $pad_left $pad_right] {
+            lassign $pad x1 x2
+            box5 metal1 [expr {$x1 + 0.4}] [expr {min($y, $edge)}] [expr {$x1 + 1.2}] [expr {max($y, $edge)}]
+        }
+    }
+
+    # Series links between neighbouring pads
+    foreach k {1 3 7 11 13} {
+        pad_link {*}$pad_left [lindex $rows $k] [lindex $rows $k+1]
+    }
+    foreach k {2 4 6 10 12} {
+        pad_link {*}$pad_right [lindex $rows $k] [lindex $rows $k+1]
+    }
+
+    # RNG_LO joins strips 8 and 9, widened to the right for its force via
+    set lo_y [expr {([lindex $rows 8] + [lindex $rows 9]) / 2.0}]
+    pad_link [lindex $pad_right 0] [expr {$drop(LO_FORCE) + 0.25}] [lindex $rows 8] [lindex $rows 9]
+
+    # Low-range link 6 to 9 beside the link 7 to 8, high-range link 5 to
+    # 10 outside both
+    foreach {a b column} [list 6 9 [expr {$strip_x1 - 0.505}] 5 10 [expr {$strip_x1 - 1.305}]] {
+        wire_y metal1 $column [expr {[lindex $rows $a] + 0.2}] [expr {[lindex $rows $b] - 0.2}] 0.4
+        foreach k [list $a $b] {
+            set y [lindex $rows $k]
+            box5 metal1 [expr {$column - 0.2}] [expr {$y - 0.2}] [expr {$strip_x1 + 0.23}] [expr {$y + 0.2}]
+        }
+    }
+
+    # ========================================================================
+    # Range nodes
+    # ========================================================================
+    # Force and sense each take a via of their own on the node's pad and
+    # run down over the heads below it to their rows.
+
+    set rng_hi_strip 14
+    set hi_y [lindex $rows $rng_hi_strip]
+    foreach name {HI_SENSE HI_FORCE} {
+        contact via1 $drop($name) $hi_y
+    }
+    foreach name {LO_SENSE LO_FORCE} {
+        contact via1 $drop($name) $lo_y
+    }
+    foreach {name from drop_w} [list \
+        HI_SENSE $hi_y 0.3   HI_FORCE $hi_y 0.5   LO_SENSE $lo_y 0.3   LO_FORCE $lo_y 0.5] {
+        wire_y metal2 $drop($name) $from [expr {$track($name) - 0.2}] $drop_w
+    }
+
+    # Low-range bottom plate, straight down from the force drop
+    set c0_tab $drop(LO_FORCE)
+    wire_y metal2 $c0_tab [expr {$cap_top + 0.7}] $track(LO_FORCE) 0.5
+    box5 metal3 [expr {$c0_tab - 0.5}] [expr {$cap_top - 0.2}] [expr {$c0_tab + 0.5}] [expr {$cap_top + 1.5}]
+    contact via2 $c0_tab [expr {$cap_top + 1.0}]
+
+    # High-range bottom plate, under the low-range rows on metal1
+    set c1_tab [expr {$c1_x + 9.0}]
+    contact via1 $c1_tab $track(HI_FORCE)
+    wire_y metal1 $c1_tab [expr {$cap_top + 2.0}] $track(HI_FORCE) 0.4
+    contact via1 $c1_tab [expr {$cap_top + 2.0}]
+    wire_y metal2 $c1_tab [expr {$cap_top + 0.7}] [expr {$cap_top + 2.0}] 0.5
+    box5 metal3 [expr {$c1_tab - 0.5}] [expr {$cap_top - 0.2}] [expr {$c1_tab + 0.5}] [expr {$cap_top + 1.5}]
+    contact via2 $c1_tab [expr {$cap_top + 1.0}]
+    lappend reach(HI_FORCE) $c1_tab
+
+    # ========================================================================
+    # Capacitors
+    # ========================================================================
+    # C1 is mirrored so that both bottom-plate contact strips face outwards
+    # and the top plates meet in the gap between them. The generator limits
+    # a side to 30 um unless told otherwise.
+
+    set c1_y [expr {$cap_top - $c1_l - 0.4}]
+    device cap_mim_m3_1 C1 $c1_x $c1_y [list w $c1_w l $c1_l wmax 100 lmax 100]
+    select cell C1
+    sideways
+    select cell C1
+    shift [expr {$c1_x - [lindex [box values] 0] * [cif scale out]}] 0
+    select clear
+    set c0_y [expr {$cap_top - $c0_l - 0.4}]
+    device cap_mim_m3_1 C0 $c0_x $c0_y [list w $c0_w l $c0_l wmax 100 lmax 100]
+
+    set c1_mid [expr {$cap_top - ($c1_l + 0.4) / 2.0}]
+    box5 metal4 [expr {$c1_right - 0.6}] [expr {$c1_mid - 2.0}] [expr {$c0_x + 0.9}] [expr {$c1_mid + 2.0}]
+
+    # ========================================================================
+    # IN
+    # ========================================================================
+    # Down the right of the array from the top edge, into the pads of
+    # strips 1, 6 and 7 and on to the low-range top plate. The metal3 pad
+    # keeps 1.34 um from the capacitor (capm.11).
+
+    set in_y [expr {$cap_top + 2.1}]
+    wire_y metal2 $in_x [expr {$in_y - 0.4}] $height 0.8
+    foreach y [list [lindex $rows 1] [expr {([lindex $rows 6] + [lindex $rows 7]) / 2.0}]] {
+        contact via1 $head_x $y
+        wire_x metal2 $head_x $in_x $y 0.5
+    }
+    set stack_x [expr {$in_x - 1.3}]
+    contact via2 $in_x $in_y
+    box5 metal3 [expr {$stack_x - 0.5}] [expr {$cap_top + 1.4}] [expr {$in_x + 0.3}] [expr {$in_y + 0.4}]
+    contact via3 $stack_x [expr {$cap_top + 1.85}]
+    box5 metal4 [expr {$stack_x - 0.4}] [expr {$cap_top - 0.7}] [expr {$stack_x + 0.4}] [expr {$cap_top + 2.2}]
+
+    # ========================================================================
+    # Gate strips and tracks
+    # ========================================================================
     # One strip to the range node, the others to the signal. The NMOS of
-    # a pair turn their range strips towards the VSS bar between them,
-    # which keeps the range node of M3 off the sense PMOS well and the OUT
-    # via of M7 clear of the bar.
+    # a pair turn their range strips towards the VSS bar between them.
+
     foreach {name signal range strip} {
-        M2 OTA_OUT RNG_LO 1   M4 OTA_OUT RNG_HI 1   M1 OTA_OUT RNG_LO 1   M3 OTA_OUT RNG_HI 0
-        M6 OUT     RNG_LO 1   M8 OUT     RNG_HI 1   M5 OUT     RNG_LO 1   M7 OUT     RNG_HI 0
+        M2 OTA_OUT LO_FORCE 1   M4 OTA_OUT HI_FORCE 1   M1 OTA_OUT LO_FORCE 1   M3 OTA_OUT HI_FORCE 0
+        M6 OUT     LO_SENSE 1   M8 OUT     HI_SENSE 1   M5 OUT     LO_SENSE 1   M7 OUT     HI_SENSE 0
     } {
         set fingers [dict get $dev($name) fingers]
         for {set k 0} {$k <= $fingers} {incr k} {
@@ -399,58 +485,47 @@ proc fb_net::draw {} {
     }
 
     wire_x metal2 $ota_x [tcl::mathfunc::max {*}$reach(OTA_OUT)] $track(OTA_OUT) 0.8
-    wire_x metal2 [tcl::mathfunc::min {*}$reach(OUT)] [expr {$out_x + 0.5}] $track(OUT) 0.8
-    wire_x metal2 [expr {$lo_x - 0.37}] [expr {[tcl::mathfunc::max {*}$reach(RNG_LO)] + 0.25}] $track(RNG_LO) 0.4
-
-    # High-range bottom plate, straight down from its track
-    set c1_tab [expr {$c1_right - 2.6}]
-    lappend reach(RNG_HI) $c1_tab
-    wire_x metal2 [expr {$hi_x - 0.25}] [expr {[tcl::mathfunc::max {*}$reach(RNG_HI)] + 0.25}] $track(RNG_HI) 0.4
-    wire_y metal2 $c1_tab [expr {$cap_y + $c1_l + 1.2}] $track(RNG_HI) 0.8
-    box5 metal3 [expr {$c1_tab - 0.5}] [expr {$cap_y + $c1_l + 0.2}] [expr {$c1_tab + 0.5}] [expr {$cap_y + $c1_l + 1.9}]
-    contact via2 $c1_tab [expr {$cap_y + $c1_l + 1.4}]
-
-    # VSS shields, tied to the bar down the right side
-    set vss_x [expr {$right_of + 0.8}]
-    foreach {y from} [list $shield_low [expr {$hi_x - 1.0}] $shield_high [expr {$ota_x - 1.0}]] {
-        wire_x metal2 $from $vss_x $y 0.4
-        contact via1 $vss_x $y
+    wire_x metal2 [tcl::mathfunc::min {*}$reach(OUT)] [expr {$out_x + 0.4}] $track(OUT) 0.8
+    foreach {name track_w} {HI_SENSE 0.4 HI_FORCE 0.5 LO_SENSE 0.4 LO_FORCE 0.5} {
+        set from [expr {[tcl::mathfunc::min {*}$reach($name)] - 0.25}]
+        wire_x metal2 $from [expr {$drop($name) + 0.15}] $track($name) $track_w
     }
 
-    # OTA_OUT from the left edge along the top
-    wire_x metal2 0 $ota_x $ota_y 0.8
-    wire_y metal2 $ota_x $track(OTA_OUT) $ota_y 0.8
+    # VSS shields, tied to the spine right of the driver wiring
+    foreach {y to} [list $shield_low [expr {$drop(LO_FORCE) - 0.6}] $shield_high [expr {$drop(LO_SENSE) - 0.5}]] {
+        wire_x metal2 [expr {$ota_x + 1.0}] $to $y 0.4
+        contact via1 $vss_x $y
+    }
+    box5 metal1 [expr {$vss_x - 0.3}] [expr {$vss_row - 0.3}] [expr {$vss_x + 0.3}] [expr {$ring_y1 + 0.3}]
+
+    # OUT down to its channel row
+    wire_y metal2 $out_x [expr {$row(OUT) - 0.2}] [expr {$track(OUT) + 0.4}] 0.8
 
     # Force PMOS ring to VDD on its left side
     set vdd_x [expr {$ota_x + 1.5}]
     set tie_y [expr {([dict get $dev(M2) bottom] + [dict get $dev(M2) top]) / 2.0}]
     tap_tie [expr {$ota_x + 3.0}] $tie_y
     wire_x metal1 [expr {$vdd_x - 0.4}] [expr {$ota_x + 3.1}] $tie_y 0.6
-    box5 metal1 [expr {$vdd_x - 0.4}] [expr {$tie_y - 0.3}] [expr {$vdd_x + 0.4}] $height
+    box5 metal1 [expr {$vdd_x - 0.4}] 0 [expr {$vdd_x + 0.4}] [expr {$tie_y + 0.3}]
 
-    # The sense PMOS ring, where M6 and M8 meet, over the force gates to VDD
+    # The sense PMOS ring, where M6 and M8 meet, under the force gates to VDD
     set sense_x [expr {[dict get $dev(M6) cx] + [dict get $dev(M6) width] / 2.0}]
-    set sense_y [dict get $dev(M6) top]
-    set over_y  [expr {max([dict get $dev(M2) top], [dict get $dev(M1) top]) + 1.2}]
+    set sense_y [dict get $dev(M6) bottom]
     tap_tie $sense_x $sense_y
-    wire_y metal1 $sense_x $sense_y $over_y 0.4
+    wire_y metal1 $sense_x $over_y $sense_y 0.4
     wire_x metal1 [expr {$vdd_x - 0.4}] [expr {$sense_x + 0.2}] $over_y 0.4
 
-    # NMOS rings to VSS, M1, M3 and M5 down to the upper shield from the
-    # side away from their neighbour, M7 on its right side to the bar
-    set tie_y [expr {$gate_y0 + 1.8}]
-    foreach {name side} {M1 -1 M3 1 M5 -1} {
+    # NMOS rings to VSS, up to the low shield from the side away from
+    # their neighbour
+    foreach {name side} {M1 -1 M3 1 M5 -1 M7 1} {
         set ring_x [expr {[dict get $dev($name) cx] + $side * [dict get $dev($name) width] / 2.0}]
         set drop_x [expr {$ring_x + $side * 0.6}]
+        set tie_y [expr {[dict get $dev($name) top] - 1.8}]
         tap_tie $ring_x $tie_y
         wire_x metal1 $drop_x $ring_x $tie_y 0.35
-        wire_y metal1 $drop_x $shield_high $tie_y 0.3
-        contact via1 $drop_x $shield_high
+        wire_y metal1 $drop_x $tie_y $shield_low 0.3
+        contact via1 $drop_x $shield_low
     }
-
-    tap_tie $n_right $tie_y
-    wire_x metal1 [expr {$n_right - 0.1}] [expr {$vss_x + 0.3}] $tie_y 0.6
-    box5 metal1 [expr {$vss_x - 0.3}] 0 [expr {$vss_x + 0.3}] [expr {$tie_y + 0.3}]
 
     # VSS bar between the two rings of each NMOS pair
     foreach {left right} {M1 M3 M5 M7} {
@@ -467,16 +542,11 @@ proc fb_net::draw {} {
     # ========================================================================
     # Gate drivers
     # ========================================================================
-    # Four chains of two inverters, PMOS row over NMOS row. The first
-    # inverter of a chain is on the right and takes the enable; the second,
-    # on the left, drives the NMOS gate of its pair. Below them one wiring
-    # level on metal1 joins the drivers, the enables and the range gates.
-
-    set p_row     [expr {$height - $rail - 0.8 - 3.31}]
-    set n_row     [expr {$p_row - 1.6 - 2.26}]
-    set stub_y    [expr {$p_row - 0.8}]
-    set vss_row   [expr {$n_row - 0.9}]
-    set wiring_y0 [expr {$over_y + 1.5}]
+    # Four chains of two inverters, PMOS row on the VDD rail under the NMOS
+    # row. The first inverter of a chain is on the right and takes the
+    # enable; the second, on the left, drives the NMOS gate of its pair.
+    # Above them one wiring level on metal1 joins the drivers, the enables
+    # and the range gates; the enables drop to their channel rows.
 
     set lane(FHI) $lane_x0
     set lane(FLO) [expr {$lane_x0 + 2.0}]
@@ -491,12 +561,13 @@ proc fb_net::draw {} {
         SLO  M17 M18 M19 M20 M6 M5
         SHI  M21 M22 M23 M24 M8 M7
     } {
-        set d(p2) [mos $p2 $x $p_row bottom]
-        set d(n2) [mos $n2 $x $n_row top]
+        set d(p2) [mos $p2 $x $p_row top]
+        set d(n2) [mos $n2 $x $n_row bottom]
         set x [expr {$x + [dict get $d(p2) width]}]
-        set d(p1) [mos $p1 $x $p_row bottom]
-        set d(n1) [mos $n1 $x $n_row top]
+        set d(p1) [mos $p1 $x $p_row top]
+        set d(n1) [mos $n1 $x $n_row bottom]
         set x [expr {$x + [dict get $d(p1) width] + 2.2}]
+        set stub_y [expr {([dict get $d(p2) gate_y] + 0.23 + [dict get $d(n2) gate_y]) / 2.0}]
 
         foreach stage {1 2} {
             set p $d(p$stage)
@@ -504,16 +575,16 @@ proc fb_net::draw {} {
             set cx [dict get $p cx]
 
             # gate link, with its landing toward the right
-            box5 metal1 [expr {$cx - 0.145}] [dict get $n gate_y] \
-                [expr {$cx + 0.145}] [expr {[dict get $p gate_y] + 0.23}]
+            box5 metal1 [expr {$cx - 0.145}] [dict get $p gate_y] \
+                [expr {$cx + 0.145}] [expr {[dict get $n gate_y] + 0.23}]
             wire_x metal1 $cx [expr {$cx + 1.05}] $stub_y 0.4
             contact via1 [expr {$cx + 0.8}] $stub_y
 
             # sources to the rails
             set a [expr {$cx + [dict get $p inner]}]
             set b [expr {$cx + [dict get $p outer]}]
-            box5 metal1 $a [expr {[dict get $p diff_top] - 0.1}] $b [expr {$height - 1.0}]
-            box5 metal1 $a $vss_row $b [expr {[dict get $n diff_bottom] + 0.1}]
+            box5 metal1 $a 1.0 $b [expr {[dict get $p diff_bottom] + 0.1}]
+            box5 metal1 $a [expr {[dict get $n diff_top] - 0.1}] $b $vss_row
 
             # drains joined on metal2
             set mid_p [expr {([dict get $p diff_bottom] + [dict get $p diff_top]) / 2.0}]
@@ -523,16 +594,16 @@ proc fb_net::draw {} {
                 contact via1 [expr {$cx - 0.35}] $mid
             }
             set drain($stage) [expr {$cx - 0.35}]
-            set drain_top($stage) $mid_p
+            set drain_end($stage) $mid_p
             set land($stage) [expr {$cx + 0.8}]
         }
 
-        # rings: PMOS up to VDD, NMOS down to the VSS row
+        # rings: PMOS down to VDD, NMOS up to the VSS row
         set cx [dict get $d(p2) cx]
-        tap_tie [expr {$cx - 0.4}] [dict get $d(p2) top]
-        box5 metal1 [expr {$cx - 0.6}] [dict get $d(p2) top] [expr {$cx - 0.2}] [expr {$height - 1.0}]
-        tap_tie [expr {$cx - 0.4}] [dict get $d(n2) bottom]
-        box5 metal1 [expr {$cx - 0.6}] $vss_row [expr {$cx - 0.2}] [dict get $d(n2) bottom]
+        tap_tie [expr {$cx - 0.4}] [dict get $d(p2) bottom]
+        box5 metal1 [expr {$cx - 0.6}] 1.0 [expr {$cx - 0.2}] [dict get $d(p2) bottom]
+        tap_tie [expr {$cx - 0.4}] [dict get $d(n2) top]
+        box5 metal1 [expr {$cx - 0.6}] [dict get $d(n2) top] [expr {$cx - 0.2}] $vss_row
 
         # first output to the second input
         wire_x metal2 $drain(1) $land(2) $stub_y 0.5
@@ -542,43 +613,54 @@ proc fb_net::draw {} {
             $land(1)  $lane($enable) \
             $drain(1) [dict get $dev($force_p) cx] \
             $drain(2) [dict get $dev($force_n) cx]] {
-            set y [expr {$wiring_y0 + 0.9 * $level}]
+            set y [expr {$over_y - 1.5 - 0.9 * $level}]
             incr level
             wire_x metal1 $from $to $y 0.4
             contact via1 $from $y
             contact via1 $to $y
             if {$from == $land(1)} {
                 wire_y metal2 $from $y $stub_y 0.4
-                wire_y metal2 $to 0 $y 1.0
+                wire_y metal2 $to [expr {$row($enable) - 0.2}] $y 0.4
+                wire_x metal2 $to $port($enable) $row($enable) 0.4
             } elseif {$from == $drain(1)} {
-                wire_y metal2 $from $y $drain_top(1) 0.4
+                wire_y metal2 $from $y $drain_end(1) 0.4
                 gate_to $dev($force_p) $y
             } else {
-                wire_y metal2 $from $y $drain_top(2) 0.4
+                wire_y metal2 $from $y $drain_end(2) 0.4
                 gate_to $dev($force_n) $y
             }
         }
     }
 
-    # Driver VSS row, down the right edge
-    wire_x metal1 [expr {$chain_x0 - 0.5}] [expr {$width - 0.5}] $vss_row 0.6
-    box5 metal1 [expr {$width - 1.1}] 0 [expr {$width - 0.5}] [expr {$vss_row + 0.3}]
+    # Driver VSS row to the spine
+    wire_x metal1 [expr {$chain_x0 - 0.5}] [expr {$vss_x + 0.3}] $vss_row 0.6
 
     # ========================================================================
     # Rails and ports
     # ========================================================================
 
-    pin VDD     metal1 0 [expr {$height - $rail}] $width $height 1
-    pin VSS     metal1 0 0 $width $rail 2
-    pin IN      metal2 0 [on_grid [expr {$in_y - 0.5}]] 1.0 [on_grid [expr {$in_y + 0.5}]] 3
-    pin OTA_OUT metal2 0 [on_grid [expr {$ota_y - 0.5}]] 1.0 [on_grid [expr {$ota_y + 0.5}]] 4
-    pin OUT     metal2 $out_x 0 [expr {$out_x + 1.0}] 1.0 5
-    wire_y metal2 [expr {$out_x + 0.5}] 0 [expr {$track(OUT) + 0.4}] 1.0
-    set index 6
-    foreach enable {FHI FLO SHI SLO} {
-        pin $enable metal2 [on_grid [expr {$lane($enable) - 0.5}]] 0 [on_grid [expr {$lane($enable) + 0.5}]] 1.0 $index
-        incr index
+    wire_x metal2 $out_x $port(OUT) $row(OUT) 0.4
+    foreach name {OUT FHI FLO SHI SLO} {
+        wire_y metal2 $port($name) 0 [expr {$row($name) + 0.2}] 0.4
     }
+
+    # OTA_OUT from the top edge, round the array's left side
+    set ota_port_x 5.5
+    set jog_y [expr {$height - 1.4}]
+    wire_y metal2 $ota_port_x $jog_y $height 0.8
+    wire_x metal2 [expr {$ota_x - 0.4}] [expr {$ota_port_x + 0.4}] $jog_y 0.8
+    wire_y metal2 $ota_x [expr {$track(OTA_OUT) - 0.4}] $jog_y 0.8
+
+    set top [expr {$height - 1.0}]
+    set ports {}
+    lappend ports VDD     metal1 [list 0 0 $width $rail]
+    lappend ports VSS     metal1 [list 0 [expr {$height - $rail}] $width $height]
+    lappend ports IN      metal2 [list [expr {$in_x - 0.4}] $top [expr {$in_x + 0.4}] $height]
+    lappend ports OTA_OUT metal2 [list [expr {$ota_port_x - 0.4}] $top [expr {$ota_port_x + 0.4}] $height]
+    foreach name {OUT FHI FLO SHI SLO} {
+        lappend ports $name metal2 [list [expr {$port($name) - 0.4}] 0 [expr {$port($name) + 0.4}] 1.0]
+    }
+    pins $ports
 
     return [list $width $height]
 }

@@ -64,14 +64,14 @@ proc tia_channel::draw {} {
     # ------------------------------------------------------------------------
     # Supplies
     # ------------------------------------------------------------------------
-    # VSS: the DAC's lower rail up the met3 strap on the right edge. VDD: the
+    # VSS: the DAC's lower rail up the met5 strap on the right edge. VDD: the
     # DAC's upper rail up the met4 strap on the left edge.
 
     rect metal1 0 0 $pitch 2
     rect metal1 0 [expr {$dac_height - 2}] $pitch [expr {$dac_height + 1.0}]
-    set strap [expr {$pitch - 0.6}]
-    path metal3 0.8 [list $strap 1.0 $strap [expr {$core_y + 1.0}]]
-    via_stack metal1 metal3 $strap 1.0
+    set strap [expr {$pitch - 1.0}]
+    path metal5 1.6 [list $strap 1.0 $strap [expr {$core_y + 1.0}]]
+    via_stack metal1 metal5 $strap 1.0
     set band [expr {$core_y + [lindex $size_of(bias_rx) 1] - 1.0}]
     path metal4 0.8 [list 3.5 [expr {$dac_height - 0.5}] 0.6 [expr {$dac_height - 0.5}] 0.6 $band]
     via_stack metal1 metal4 3.5 [expr {$dac_height - 0.5}]

@@ -27,14 +27,14 @@ set tia_core::pitch    120.0
 set tia_core::left     3.0
 set tia_core::gap_vdd  3.0
 set tia_core::gap_vss  7.0
-set tia_core::wire     0.4
+set tia_core::wire     0.3
 
-# Left channel lines, x centres
+# Left channel lines, x centres: three on met3, IB on met2 under them
 set tia_core::line_x {
-    VREF    0.5
-    TRIM_B  1.3
-    TRIM_A  2.1
-    IB      1.0
+    VREF    0.35
+    TRIM_B  0.95
+    TRIM_A  1.55
+    IB      0.9
 }
 
 proc tia_core::draw {} {
@@ -50,13 +50,14 @@ proc tia_core::draw {} {
     lassign $size_of(fb_net) fb_width fb_height
     lassign $size_of(tia_ota) ota_width ota_height
 
-    set fb_x  [expr {max($left, $pitch - $fb_width)}]
+    set fb_x  [expr {$pitch - $fb_width}]
     set fb_y  [expr {$bias_height + $gap_vdd}]
     set gap_y [expr {$fb_y + $fb_height}]
     set ota_y [expr {$gap_y + $gap_vss}]
     set top   [expr {$ota_y + $ota_height}]
-    if {$fb_x + $fb_width > $pitch || $left + $ota_width > $pitch - 2.0} {
-        error "leaves wider than the $pitch um pitch"
+    set channel_edge [expr {[dict get $line_x TRIM_A] + $wire / 2.0 + 0.3}]
+    if {$fb_x < $channel_edge || $left + $ota_width > $pitch - 2.0} {
+        error "leaves too wide for the $pitch um pitch and the left channel"
     }
 
     cell_begin tia_core
@@ -68,7 +69,7 @@ proc tia_core::draw {} {
     # Supplies
     # ------------------------------------------------------------------------
     # VSS: bottom rail, and the band between fb_net and the OTA, joined by a
-    # met3 strap down the right edge. VDD: the band between the bias receiver
+    # strap down the right edge. VDD: the band between the bias receiver
     # and fb_net, and the top rail, joined by a met4 strap down the left edge.
 
     # The rails facing each other across a gap are joined by narrow straps,
@@ -85,10 +86,14 @@ proc tia_core::draw {} {
         rect metal1 $x $bias_height [expr {$x + 1.0}] $fb_y
     }
 
-    set strap [expr {$pitch - 0.6}]
-    path metal3 0.8 [list $strap 1.0 $strap [expr {$gap_y - 1.0}]]
-    via_stack metal1 metal3 $strap 1.0
-    via_stack metal1 metal3 $strap [expr {$gap_y - 1.0}]
+    # The VSS strap is on met5, because fb_net's capacitors reach its right
+    # edge on met3 and met4, and it lands in the gap above fb_net
+    set strap [expr {$pitch - 1.0}]
+    set landing [expr {$gap_y + 3.5}]
+    rect metal1 [expr {$strap - 0.5}] $gap_y [expr {$strap + 0.5}] $ota_y
+    path metal5 1.6 [list $strap 1.0 $strap $landing]
+    via_stack metal1 metal5 $strap 1.0
+    via_stack metal1 metal5 $strap $landing
 
     set band [expr {$bias_height - 1.0}]
     path metal4 0.8 [list 6.0 $band 0.6 $band 0.6 [expr {$top - 1.0}] 1.6 [expr {$top - 1.0}]]

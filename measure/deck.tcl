@@ -21,6 +21,12 @@ proc deck::read_text {path} {
     return $text
 }
 
+proc deck::write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
 # Bench body of a deck file, without its title line, with each KEY of
 # SUBSTITUTIONS replaced by its value. Markers are the values of control
 # lines such as "set load = {load}"; one left unfilled is an error.
@@ -36,13 +42,16 @@ proc deck::body {path substitutions} {
     return $text
 }
 
-# Writes NAME.sp in the run folder with the signoff header and netlist, the
-# extra subcircuits and the bench body, runs it, and returns its figures,
-# which must include REQUIRED
-proc deck::run {name title extra body required} {
+# Writes NAME.sp in the run folder with the signoff header and netlist (or
+# the CELLS file given in its place), the extra subcircuits and the bench
+# body, runs it, and returns its figures, which must include REQUIRED
+proc deck::run {name title extra body required {cells {}}} {
     set directory [deck::environment SIGNOFF_DIR]
     set header [file normalize [deck::environment SIGNOFF_HEADER]]
-    set cells [file normalize [deck::environment SIGNOFF_NETLIST]]
+    if {$cells eq {}} {
+        set cells [deck::environment SIGNOFF_NETLIST]
+    }
+    set cells [file normalize $cells]
 
     set deck [file join $directory $name.sp]
     set channel [open $deck w]

@@ -307,3 +307,52 @@ proc netlist::split_net {text name new_name net far on_far} {
     }
     return [join $result \n]
 }
+
+# ============================================================================
+# Capacitance between the plates of each MIM
+# ============================================================================
+
+# Text with subcircuit NAME's wire capacitors between the two plates of any
+# cap_mim_m3_1 dropped, and the farads dropped for each plate pair
+proc netlist::drop_plate_wiring {text name} {
+    set body [netlist::subcircuit $text $name]
+    set pairs {}
+    foreach device [dict get $body devices] {
+        if {[string match *cap_mim* [dict get $device model]]} {
+            lappend pairs [lsort [lrange [dict get $device nodes] 0 1]]
+        }
+    }
+    if {[llength $pairs] == 0} {
+        error "$name holds no MIM capacitor"
+    }
+    set pairs [lsort -unique $pairs]
+    set dropped [dict create]
+    foreach pair $pairs {
+        dict set dropped $pair 0.0
+    }
+
+    set name [string tolower $name]
+    set inside 0
+    set result {}
+    foreach line [netlist::lines $text] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {!$inside} {
+            if {[lindex $words 0] eq ".subckt" && [lindex $words 1] eq $name} {
+                set inside 1
+            }
+            lappend result $line
+            continue
+        }
+        if {[lindex $words 0] eq ".ends"} {
+            set inside 0
+        } elseif {[string index [lindex $words 0] 0] eq "c"} {
+            set pair [lsort [lrange $words 1 2]]
+            if {[dict exists $dropped $pair]} {
+                dict set dropped $pair [expr {[dict get $dropped $pair] + [netlist::value [lindex $words 3]]}]
+                continue
+            }
+        }
+        lappend result $line
+    }
+    return [list [join $result \n] $dropped]
+}

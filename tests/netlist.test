@@ -188,4 +188,37 @@ test split-no-ends {a subcircuit without .ends is an error} -body {
     netlist::split_net ".subckt tia_channel A\nX1 A B m" tia_channel probed a far loop::on_far
 } -returnCodes error -result {subcircuit tia_channel has no .ends}
 
+# ============================================================================
+# Wiring between MIM plates
+# ============================================================================
+
+test plates-dropped {every wire capacitor between the plates of a MIM goes} -body {
+    lassign [netlist::drop_plate_wiring [read_case plate_wiring.spice] tia_channel] text dropped
+    set kept {}
+    foreach line [split $text \n] {
+        if {[string match C* $line]} {
+            lappend kept [lindex $line 0]
+        }
+    }
+    set kept
+} -result {C4 C5}
+
+test plates-per-pair {the dropped farads are summed per plate pair} -body {
+    lassign [netlist::drop_plate_wiring [read_case plate_wiring.spice] tia_channel] text dropped
+    set sums {}
+    dict for {pair farads} $dropped {
+        lappend sums $pair [format %.1f [expr {$farads * 1e15}]]
+    }
+    set sums
+} -result {{in xcore_xfb_rng_hi} 27.5 {in xcore_xfb_rng_lo} 96.0 {xcore_ota_out xcore_xota_zero} 54.0}
+
+test plates-devices-kept {the MIM devices themselves stay} -body {
+    lassign [netlist::drop_plate_wiring [read_case plate_wiring.spice] tia_channel] text dropped
+    regexp -all {cap_mim_m3_1} $text
+} -result 3
+
+test plates-no-mim {a channel without MIM is an error} -body {
+    netlist::drop_plate_wiring ".subckt tia_channel A B\nC1 A B 1f\n.ends" tia_channel
+} -returnCodes error -result {tia_channel holds no MIM capacitor}
+
 cleanupTests
