@@ -16,6 +16,23 @@ namespace eval model {
 # ============================================================================
 
 # Total capacitance from NET to anything in subcircuit NAME of PATH
+# Default of parameter PARAMETER on the .subckt line of NAME in PATH
+proc model::default_of {path name parameter} {
+    foreach line [netlist::lines [netlist::read_file $path]] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {[lindex $words 0] ne ".subckt" || [lindex $words 1] ne [string tolower $name]} {
+            continue
+        }
+        foreach word $words {
+            if {[regexp "^[string tolower $parameter]=(\\S+)\$" $word -> value]} {
+                return [netlist::value $value]
+            }
+        }
+        error "$name has no parameter $parameter"
+    }
+    error "no subcircuit $name in $path"
+}
+
 proc model::capacitance_on {path name net} {
     set body [netlist::subcircuit [netlist::read_file $path] $name]
     set total 0.0
@@ -95,7 +112,7 @@ proc model::bandwidths {root parameters} {
     set body [deck::body [file join $root benches model_ac.sp] [list \
         "{cards}" $cards \
         "{osdi}" $osdi \
-        "{cdet}" [model::capacitance_on $fixture tia_bench in] \
+        "{cdet}" [model::default_of $fixture tia_bench cdet] \
         "{cadc}" [model::capacitance_on $fixture tia_bench out]]]
     set model_figures [deck::run model_ac "model ac" "" $body model_bw_low_mhz]
 
