@@ -104,13 +104,6 @@ proc mim {name x y w l top bottom {reason ""}} {
         $x $y $top $bottom $reason
 }
 
-# Estimated wire load of a net
-proc wire_cap {name x y value net {reason ""}} {
-    two_pin devices/capa.sym \
-        "name=$name m=1 value=$value footprint=1206 device=\"ceramic capacitor\"" \
-        $x $y $net VSS $reason
-}
-
 # ============================================================================
 # bias_rx
 # ============================================================================
@@ -199,7 +192,4 @@ for {set bit 0} {$bit < 5} {incr bit} {
         "minimum NMOS"
 }
 
-wire_cap CW1 -300 400 20f IREF "gate line across 31 units"
-wire_cap CW2 -300 700 10f OUT_A "OUT_A bus along switches"
-wire_cap CW3 -300 1000 10f OUT_B "OUT_B bus along switches"
 sheet_write [file join $cells_dir trim_dac.sch]

@@ -18,7 +18,7 @@ namespace eval tia_channel {}
 # DAC's upper ports: turns on met3, drops on met2.
 
 set tia_channel::gap  6.0
-set tia_channel::wire 0.4
+set tia_channel::wire 0.3
 
 # Port box at the lower edge on a line at x
 proc tia_channel::foot {x} {
