@@ -5,14 +5,14 @@
 * ============================================================================
 * One channel with its sources, detector and ADC load
 * ============================================================================
-.subckt tia_bench IN OUT VSSL VDDS GREF params: range=1 code=16 shift=0 cdet=5p
+.subckt tia_bench IN OUT VSSL VDDS GREF params: range=1 code=16 shift=0 cdet=5p cadc=2p
 xch      VDDS VSSL ibias vref IN OUT fhi flo shi slo
 +        trim4 trim3 trim2 trim1 trim0
 +        tia_channel
 xsrc     ibias vref fhi flo shi slo trim4 trim3 trim2 trim1 trim0 VSSL VDDS GREF
 +        tia_sources range={range} code={code} shift={shift}
 cdet     IN       VSSL     {cdet}
-cadc     OUT      VSSL     2p
+cadc     OUT      VSSL     {cadc}
 .ends tia_bench
 
 * ============================================================================

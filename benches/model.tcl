@@ -6,6 +6,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root measure netlist.tcl]
 source [file join $root measure deck.tcl]
 source [file join $root measure model_fit.tcl]
+source [file join $root measure figures.tcl]
 
 namespace eval model {
     variable osdi build/model/tia_channel.osdi
@@ -34,7 +35,12 @@ proc model::default_of {path name parameter} {
 }
 
 proc model::capacitance_on {path name net} {
-    set body [netlist::subcircuit [netlist::read_file $path] $name]
+    return [model::capacitance_in [netlist::read_file $path] $name $net]
+}
+
+# Wire capacitance on NET of subcircuit NAME in netlist TEXT
+proc model::capacitance_in {text name net} {
+    set body [netlist::subcircuit $text $name]
     set total 0.0
     foreach capacitor [dict get $body capacitors] {
         lassign $capacitor a b farads
@@ -49,6 +55,19 @@ proc model::capacitance_on {path name net} {
 # Block runs and fit
 # ============================================================================
 
+# Wiring of the drawn channel on the trim nodes beyond what the OTA and the
+# DAC extracted on their own already hold
+proc model::wire_loads {text} {
+    set loads [dict create]
+    foreach {net ota_port dac_port} {trim_a trim_a out_a trim_b trim_b out_b} {
+        set extra [expr {[model::capacitance_in $text tia_channel $net] \
+            - [model::capacitance_in $text tia_ota $ota_port] \
+            - [model::capacitance_in $text trim_dac $dac_port]}]
+        dict set loads $net [expr {max(0.0, $extra)}]
+    }
+    return $loads
+}
+
 proc model::table {name names complex} {
     set path [file join [deck::environment SIGNOFF_DIR] $name]
     return [fit::read_table $path $names $complex]
@@ -60,13 +79,21 @@ proc model::fit {root} {
         file delete [file join $directory $name]
     }
 
-    # OTA alone, with its own bias receiver and trim DAC
+    # OTA alone, with its own bias receiver and trim DAC, and the drawn
+    # channel's wiring between them on the first-stage nodes
+    set cells [netlist::read_file [deck::environment SIGNOFF_NETLIST]]
+    set loads [model::wire_loads $cells]
+    dict for {net farads} $loads {
+        dict set checks wire_${net}_ff [expr {$farads * 1e15}]
+    }
     set ota_figures [deck::run model_ota "model fit, OTA block" "" \
-        [deck::body [file join $root benches model_ota.sp] {}] ota_points]
+        [deck::body [file join $root benches model_ota.sp] [list \
+            "{wire_trim_a}" [dict get $loads trim_a] \
+            "{wire_trim_b}" [dict get $loads trim_b]]] ota_points]
     set ota_table [model::table model_ota_ac.dat {gain y_gm1 y11 y21 y22 y_cc y_inn} 1]
     set noise_table [model::table model_ota_noise.dat {en} 0]
     set parameters [fit::ota $ota_table $noise_table $ota_figures]
-    set checks [fit::ota_check $ota_table $parameters]
+    set checks [dict merge $checks [fit::ota_check $ota_table $parameters]]
 
     # Feedback network alone
     deck::run model_fb "model fit, feedback network" "" \
@@ -80,18 +107,15 @@ proc model::fit {root} {
     set parameters [dict merge $parameters \
         [fit::feedback [model::table model_fb_ac.dat $fb_names 1]]]
 
-    # Channel's own input capacitance is the network's and the OTA's; the
-    # wire loads between core and DAC join the first stage and OUT
-    set channel [file join $root cells tia_channel.spice]
+    # Channel's own input capacitance is the network's and the OTA's, and
+    # OUT carries the drawn channel's wiring
     set cinn [dict get $parameters cinn]
     dict set checks cin_ota_pf [expr {$cinn * 1e12}]
     foreach range {high low} {
         dict set parameters cin_$range [expr {[dict get $parameters cin_$range] + $cinn}]
     }
     dict unset parameters cinn
-    dict set parameters c1 [expr {[dict get $parameters c1] \
-        + [model::capacitance_on $channel tia_channel trim_b]}]
-    dict set parameters cout [model::capacitance_on $channel tia_channel out]
+    dict set parameters cout [model::capacitance_in $cells tia_channel out]
 
     return [list $parameters $checks]
 }
@@ -113,7 +137,7 @@ proc model::bandwidths {root parameters} {
         "{cards}" $cards \
         "{osdi}" $osdi \
         "{cdet}" [model::default_of $fixture tia_bench cdet] \
-        "{cadc}" [model::capacitance_on $fixture tia_bench out]]]
+        "{cadc}" [model::default_of $fixture tia_bench cadc]]]
     set model_figures [deck::run model_ac "model ac" "" $body model_bw_low_mhz]
 
     # The transistor deck is the ac bench itself, with its includes made
@@ -122,8 +146,11 @@ proc model::bandwidths {root parameters} {
     foreach name {benches/fixture.spice} {
         lappend includes ".include $name" ".include \"[file join $root $name]\""
     }
-    set channel_figures [deck::run channel_ac "channel ac" "" \
-        [deck::body [file join $root benches ac.sp] $includes] bw_low_mhz]
+    deck::run channel_ac "channel ac" "" \
+        [deck::body [file join $root benches ac.sp] $includes] ac_points
+    set directory [deck::environment SIGNOFF_DIR]
+    set channel_figures [split [figures::text [figures::ac $directory \
+        [file join $directory channel_ac.sp]]] \n]
     return [concat $model_figures $channel_figures]
 }
 

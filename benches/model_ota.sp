@@ -4,7 +4,7 @@ nildrop-tia model fit, OTA block
 * ----------------------------------------------------------------------------
 
 * ============================================================================
-* Bias receiver and trim DAC at code 16 around each OTA copy
+* Bias receiver, trim DAC at code 16 and channel wiring around each OTA copy
 * ============================================================================
 .subckt ota_bias VDD IB_OTA TRIM_A TRIM_B
 iref     0        ref_out  10u
@@ -18,6 +18,8 @@ rtrim2   0        trim2    1k
 rtrim1   0        trim1    1k
 rtrim0   0        trim0    1k
 xdac     VDD 0 ib_dac trim4 trim3 trim2 trim1 trim0 TRIM_A TRIM_B trim_dac
+cwire_a  TRIM_A   0        {wire_trim_a}
+cwire_b  TRIM_B   0        {wire_trim_b}
 .ends ota_bias
 
 * ============================================================================

@@ -319,10 +319,11 @@ proc range::report {waves finals vdd} {
 # ============================================================================
 
 # A failed operating point goes on as a transient one and leaves the
-# latches metastable, so it voids the run
+# latches metastable, so it voids the run. A failed gmin stepping that
+# another stepping then completes is a good operating point.
 proc range::check_log {path} {
     set text [deck::read_text $path]
-    foreach pattern {{transient op} {gmin stepping failed} {source stepping failed} {timestep too small}} {
+    foreach pattern {{transient op} {source stepping failed} {timestep too small}} {
         if {[regexp -nocase -line "^.*$pattern.*\$" $text line]} {
             error "ngspice in [file tail $path]: [string trim $line]"
         }

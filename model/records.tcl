@@ -116,8 +116,8 @@ proc records::noise {root log data} {
     file delete $data
 
     set fixture [file join $root benches fixture.spice]
-    set cdet [model::capacitance_on $fixture tia_bench in]
-    set cadc [model::capacitance_on $fixture tia_bench out]
+    set cdet [model::default_of $fixture tia_bench cdet]
+    set cadc [model::default_of $fixture tia_bench cadc]
     records::run noise [join [list \
         "model noise, high range, tt parameters" \
         ".temp 27" \

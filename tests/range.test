@@ -176,4 +176,20 @@ test finals-garbled {a final value that is no number fails} -body {
         {final_low_0 = 0.3} {final_low_1 = 3.1e-01V} {final_low_2 = 0.4}}
 } -returnCodes error -result {final_low_1 is not a number: 3.1e-01V}
 
+# ============================================================================
+# Operating point
+# ============================================================================
+
+test log-gmin-recovered {a gmin stepping that another stepping completes passes} -body {
+    range::check_log [case_path range_gmin_recovered.log]
+} -result {}
+
+test log-transient-op {an operating point found by a transient voids the run} -body {
+    range::check_log [case_path standin_transient_op.log]
+} -returnCodes error -match glob -result {ngspice in standin_transient_op.log: *}
+
+test log-missing {a missing log voids the run} -body {
+    range::check_log [case_path nothing.log]
+} -returnCodes error -match glob -result {cannot read*}
+
 cleanupTests
