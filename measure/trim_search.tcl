@@ -106,6 +106,19 @@ proc trim::mean_step {offsets} {
     return [expr {([dict get $offsets $last] - [dict get $offsets 0]) / double($last)}]
 }
 
+# Margin by which the end codes bracket zero offset, in the direction of the
+# DAC's step: negative when the trim range cannot reach the raw offset
+proc trim::range_margin {offsets} {
+    variable codes
+    set step [mean_step $offsets]
+    set first [dict get $offsets 0]
+    set last [dict get $offsets [expr {$codes - 1}]]
+    if {$step < 0} {
+        lassign [list [expr {-$first}] [expr {-$last}]] first last
+    }
+    return [expr {min(-$first, $last)}]
+}
+
 # ============================================================================
 # Deck
 # ============================================================================
@@ -349,6 +362,7 @@ proc trim::figures {text} {
     dict set figures offset_temp_mv    [expr {1e3 * abs([worst [dict values $trimmed]])}]
     dict set figures best_code         $best
     dict set figures offset_step_mv    [expr {1e3 * [mean_step $room]}]
+    dict set figures range_margin_mv   [expr {1e3 * [range_margin $room]}]
     dict set figures offset_cold_mv    [expr {1e3 * [dict get $trimmed $cold_temp]}]
     dict set figures offset_hot_mv     [expr {1e3 * [dict get $trimmed $hot_temp]}]
     return $figures

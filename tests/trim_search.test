@@ -161,17 +161,39 @@ test step-3 {mean of uneven steps} -body {
     format %.6f [expr {1e3 * [trim::mean_step $offsets]}]
 } -result 0.629032
 
+test margin-1 {rising line, the low end nearer zero} -body {
+    format %.6f [expr {1e3 * [trim::range_margin [line_offsets 0.6 -9.0]]}]
+} -result 9.000000
+
+test margin-2 {rising line, the high end nearer zero} -body {
+    format %.6f [expr {1e3 * [trim::range_margin [line_offsets 0.6 -10.6]]}]
+} -result 8.000000
+
+test margin-3 {falling line, measured in its own direction} -body {
+    format %.6f [expr {1e3 * [trim::range_margin [line_offsets -0.6 8.0]]}]
+} -result 8.000000
+
+test margin-4 {a raw offset beyond the range gives a negative margin} -body {
+    format %.6f [expr {1e3 * [trim::range_margin [line_offsets 0.2 1.0]]}]
+} -result -1.000000
+
+test margin-5 {a missing end code fails} -body {
+    set offsets [line_offsets 0.6 -9.0]
+    dict unset offsets 31
+    trim::range_margin $offsets
+} -returnCodes error -result {no offset for code 31}
+
 # ============================================================================
 # Figures from a log
 # ============================================================================
 
 test figures-1 {known answer, cold worst} -body {
     show [trim::figures [reference_log]]
-} -result {offset_raw_mv 1.000000 offset_trimmed_mv 0.200000 offset_temp_mv 1.100000 best_code 14 offset_step_mv 0.600000 offset_cold_mv -1.100000 offset_hot_mv 0.900000}
+} -result {offset_raw_mv 1.000000 offset_trimmed_mv 0.200000 offset_temp_mv 1.100000 best_code 14 offset_step_mv 0.600000 range_margin_mv 8.600000 offset_cold_mv -1.100000 offset_hot_mv 0.900000}
 
 test figures-2 {known answer, hot worst and negative raw offset} -body {
     show [trim::figures [make_log [line_offsets 0.6 -10.6] 18 -0.5e-3 1.3e-3]]
-} -result {offset_raw_mv -1.000000 offset_trimmed_mv 0.200000 offset_temp_mv 1.300000 best_code 18 offset_step_mv 0.600000 offset_cold_mv -0.500000 offset_hot_mv 1.300000}
+} -result {offset_raw_mv -1.000000 offset_trimmed_mv 0.200000 offset_temp_mv 1.300000 best_code 18 offset_step_mv 0.600000 range_margin_mv 8.000000 offset_cold_mv -0.500000 offset_hot_mv 1.300000}
 
 test figures-3 {room temperature worst} -body {
     set figures [trim::figures [make_log [line_offsets 0.6 -10.6] 18 0.1e-3 -0.15e-3]]
@@ -185,6 +207,7 @@ offset_trimmed_mv = 0.2000
 offset_temp_mv = 1.1000
 best_code = 14
 offset_step_mv = 0.6000
+range_margin_mv = 8.6000
 offset_cold_mv = -1.1000
 offset_hot_mv = 0.9000"
 
