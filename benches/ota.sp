@@ -20,20 +20,23 @@ ita      vtrim    trim_a   0.75u
 itb      vtrim    trim_b   0.75u
 
 * ============================================================================
-* OTA in a slow servo loop, loaded as in the low range
+* OTA in a slow servo loop, loaded by fb_net in the low range
 * ============================================================================
 * The servo sets the DC level of OUT through vshift and opens the loop above
-* a fraction of a hertz, so the AC gain is the open-loop gain.
+* a fraction of a hertz, so the AC gain is the open-loop gain. The feedback
+* network's summing node sits on VREF, an AC ground, so it loads OUT as the
+* closed loop does.
 vinp     inp      ref      dc 0 ac 1
 vshift   out      servo    dc 0.5
 rservo   servo    inn      1g
 cservo   inn      0        1
 cdet     inn      0        5p
 
-rforce   out      range    300
-xrf      range    ref      vss sky130_fd_pr__res_high_po_1p41 L=86
-xcf      range    ref      sky130_fd_pr__cap_mim_m3_1 W=37.3 L=37.3 MF=1
-rsense   range    adc      3k
+xfb      vdd vss ref out adc fhi flo shi slo fb_net
+rfhi     fhi      vss      1k
+rshi     shi      vss      1k
+rflo     flo      vdd      1k
+rslo     slo      vdd      1k
 cadc     adc      0        2p
 
 xdut     vdd vss inp inn out ib trim_a trim_b tia_ota
