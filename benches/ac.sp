@@ -29,32 +29,20 @@ iph_l90  in_l90   vssl_l90 dc {0.9*fs_l}   ac 1
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 set levels = ( h0 h50 h90 l0 l50 l90 )
 ac dec 100 1e3 200e6
 
-* Reference gain at 1 kHz, then the first fall through 3 dB below it
+* Transimpedance per level; measure/figures.tcl reads the first fall 3 dB
+* below the gain at 1 kHz
 foreach level $levels
-  let ref = vdb(out_{$level})[0] - 3
-  meas ac f3_$level when vdb(out_{$level})=$&ref fall=1
-  let bw_$level = f3_$level/1e6
-  let peak_$level = vecmax(vdb(out_{$level})) - vdb(out_{$level})[0]
+  let z_$level = v(out_{$level})
 end
+wrdata ac.dat z_h0 z_h50 z_h90 z_l0 z_l50 z_l90
 
-echo "bw_high_0_mhz = $&bw_h0"
-echo "bw_high_50_mhz = $&bw_h50"
-echo "bw_high_90_mhz = $&bw_h90"
-echo "bw_low_0_mhz = $&bw_l0"
-echo "bw_low_50_mhz = $&bw_l50"
-echo "bw_low_90_mhz = $&bw_l90"
-let peak_h = max(max(peak_h0, peak_h50), peak_h90)
-let peak_l = max(max(peak_l0, peak_l50), peak_l90)
-echo "peaking_high_db = $&peak_h"
-echo "peaking_low_db = $&peak_l"
-
-* Worst of the three levels per range
-let bw_h = min(min(bw_h0, bw_h50), bw_h90)
-let bw_l = min(min(bw_l0, bw_l50), bw_l90)
-echo "bw_high_mhz = $&bw_h"
-echo "bw_low_mhz = $&bw_l"
+* Point count, the figure the command benches wait for
+let ac_points = length(frequency)
+echo "ac_points = $&ac_points"
 .endc
 .end

@@ -27,23 +27,26 @@ iph_l    in_l     vssl_l   dc 0
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 
-* 10% and 50% of the nominal full scale set the slope
+* 10% and 50% of the nominal full scale set the slope, which
+* measure/figures.tcl takes from these two points
 alter iph_h dc = 0.1/200e3
 alter iph_l dc = 0.1/20e3
 op
-set out1_h = $&v(out_h)
-set out1_l = $&v(out_l)
+let output_h = v(out_h)
+let output_l = v(out_l)
+let input_h = @iph_h[dc]
+let input_l = @iph_l[dc]
+wrdata core_tenth.dat output_h output_l input_h input_l
 alter iph_h dc = 0.5/200e3
 alter iph_l dc = 0.5/20e3
 op
-let z_h = (v(out_h) - $out1_h)/(0.4/200e3)
-let z_l = (v(out_l) - $out1_l)/(0.4/20e3)
-let zk_h = z_h/1e3
-let zk_l = z_l/1e3
-let ratio = z_h/z_l
-echo "z_high_kohm = $&zk_h"
-echo "z_low_kohm = $&zk_l"
-echo "ratio = $&ratio"
+let output_h = v(out_h)
+let output_l = v(out_l)
+let input_h = @iph_h[dc]
+let input_l = @iph_l[dc]
+wrdata core_half.dat output_h output_l input_h input_l
 .endc
 .end

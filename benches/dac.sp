@@ -33,6 +33,8 @@ xdac vdd 0 iref trim4 trim3 trim2 trim1 trim0 out_a out_b trim_dac
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 op
 let supply = v(vdd)
 
@@ -40,10 +42,11 @@ let supply = v(vdd)
 * and carried across as variables.
 setplot new
 set results = $curplot
+let codes = vector(32)
 let supply = $&op1.supply
 let diff = vector(32)
 let total = vector(32)
-let idd = 0
+let idd = vector(32)
 let code = 0
 while code < 32
   let bit4 = floor(code / 16)
@@ -73,39 +76,12 @@ while code < 32
   destroy $point_plot
   let diff[code] = $value_diff
   let total[code] = $value_total
-  if code = 16
-    let idd = $value_idd
-  end
+  let idd[code] = $value_idd
   let code = code + 1
 end
 
-* step, total and linearity
-let unit = (diff[31] - diff[0]) / 31 / 2
-let worst_dnl = 0
-let step_min = 1e3
-let index = 0
-while index < 31
-  let dnl = (diff[index + 1] - diff[index]) / (2 * unit) - 1
-  if abs(dnl) > worst_dnl
-    let worst_dnl = abs(dnl)
-  end
-  if dnl + 1 < step_min
-    let step_min = dnl + 1
-  end
-  let index = index + 1
-end
-let total_mean = mean(total)
-let total_change = (vecmax(total) - vecmin(total)) / total_mean * 100
-
-let unit_na = unit * 1e9
-let total_na = total_mean * 1e9
-let idd_ua = idd * 1e6
-echo "unit_na = $&unit_na"
-echo "total_na = $&total_na"
-echo "total_change_pct = $&total_change"
-echo "dnl_lsb = $&worst_dnl"
-echo "min_step_lsb = $&step_min"
-echo "idd_ua = $&idd_ua"
+* Step, total and linearity come from measure/figures.tcl
+wrdata dac.dat diff total idd
 .endc
 
 .end

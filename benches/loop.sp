@@ -43,15 +43,19 @@ xl90     in_l90   out_l90  vssl_l90 vdds  0  tia_probed range=0 photo={0.9*fs_l}
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 set probes = ( h0 h50 h90 l0 l50 l90 )
 
-* Voltage injection
+* Voltage injection, both sides of the break
 ac dec 50 1e3 1e9
 foreach probe $probes
-  let tv_$probe = -v(x{$probe}.a)/v(x{$probe}.b)
+  let a_$probe = v(x{$probe}.a)
+  let b_$probe = v(x{$probe}.b)
 end
+wrdata loop_voltage.dat a_h0 b_h0 a_h50 b_h50 a_h90 b_h90 a_l0 b_l0 a_l50 b_l50 a_l90 b_l90
 
-* Current injection
+* Current injection, current through the series source
 alter @v.xh0.vinj[acmag] = 0
 alter @i.xh0.iinj[acmag] = 1
 alter @v.xh50.vinj[acmag] = 0
@@ -65,39 +69,13 @@ alter @i.xl50.iinj[acmag] = 1
 alter @v.xl90.vinj[acmag] = 0
 alter @i.xl90.iinj[acmag] = 1
 ac dec 50 1e3 1e9
-
-* Loop gain from both injections, then crossover and margin per level
 foreach probe $probes
-  let ti = i(v.x{$probe}.vinj)/(1 - i(v.x{$probe}.vinj))
-  let tv = ac1.tv_$probe
-  let t_$probe = (tv*ti - 1)/(tv + ti + 2)
-  let mag_$probe = db(t_$probe)
-  let ph_$probe = 180/pi*cph(t_$probe)
-  meas ac fc_$probe when mag_$probe=0 fall=1
-  meas ac phc_$probe find ph_$probe at=fc_$probe
-  let pm_$probe = 180 + phc_$probe
-  let fcm_$probe = fc_$probe/1e6
-  let t0_$probe = mag_{$probe}[0]
+  let i_$probe = i(v.x{$probe}.vinj)
 end
+wrdata loop_current.dat i_h0 i_h50 i_h90 i_l0 i_l50 i_l90
 
-* Each level under its own name, then the worst of the three per range
-echo "pm_high_0_deg = $&pm_h0"
-echo "pm_high_50_deg = $&pm_h50"
-echo "pm_high_90_deg = $&pm_h90"
-echo "pm_low_0_deg = $&pm_l0"
-echo "pm_low_50_deg = $&pm_l50"
-echo "pm_low_90_deg = $&pm_l90"
-echo "crossover_high_0_mhz = $&fcm_h0"
-echo "crossover_high_50_mhz = $&fcm_h50"
-echo "crossover_high_90_mhz = $&fcm_h90"
-echo "crossover_low_0_mhz = $&fcm_l0"
-echo "crossover_low_50_mhz = $&fcm_l50"
-echo "crossover_low_90_mhz = $&fcm_l90"
-echo "loop_gain_high_db = $&t0_h0"
-echo "loop_gain_low_db = $&t0_l0"
-let pm_h = min(min(pm_h0, pm_h50), pm_h90)
-let pm_l = min(min(pm_l0, pm_l50), pm_l90)
-echo "pm_high_deg = $&pm_h"
-echo "pm_low_deg = $&pm_l"
+* Loop gain, crossover and margin per level come from measure/figures.tcl
+let loop_points = length(frequency)
+echo "loop_points = $&loop_points"
 .endc
 .end

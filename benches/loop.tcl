@@ -10,6 +10,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root measure netlist.tcl]
 source [file join $root measure deck.tcl]
+source [file join $root measure figures.tcl]
 
 namespace eval loop {
     variable cell tia_channel
@@ -34,9 +35,10 @@ proc loop::main {root} {
     set text [netlist::read_file [deck::environment SIGNOFF_NETLIST]]
     set probed [netlist::split_net $text $cell ${cell}_probed $net ${net}_far loop::on_far]
     set fixture [file normalize [file join $root benches fixture.spice]]
-    set figures [deck::run loop "loop gain" "$probed\n.include \"$fixture\"" \
-        [deck::body [file join $root benches loop.sp] {}] pm_low_deg]
-    puts [join $figures \n]
+    deck::run loop "loop gain" "$probed\n.include \"$fixture\"" \
+        [deck::body [file join $root benches loop.sp] {}] loop_points
+    set directory [deck::environment SIGNOFF_DIR]
+    puts [figures::text [figures::loop $directory [file join $directory loop.sp]]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -30,19 +30,21 @@ proc mim::main {root} {
     set fixture [file normalize [file join $root benches fixture.spice]]
     set include ".include \"$fixture\""
 
-    set step [deck::run step "step without plate wiring" $include \
+    deck::run step "step without plate wiring" $include \
         [deck::body [file join $root benches step.sp] [list ".include benches/fixture.spice" ""]] \
-        overshoot_low_pct $cells]
+        step_points $cells
+    set step [figures::step $directory [file join $directory step.sp]]
     set probed [netlist::split_net $text $loop::cell ${loop::cell}_probed \
         $loop::net ${loop::net}_far loop::on_far]
-    set loop [deck::run loop "loop without plate wiring" "$probed\n$include" \
-        [deck::body [file join $root benches loop.sp] {}] pm_low_deg $cells]
+    deck::run loop "loop without plate wiring" "$probed\n$include" \
+        [deck::body [file join $root benches loop.sp] {}] loop_points $cells
+    set loop [figures::loop $directory [file join $directory loop.sp]]
 
     foreach figure {overshoot_high_pct overshoot_low_pct} {
-        puts [lsearch -inline $step "$figure = *"]
+        puts [figures::text [list $figure [dict get $step $figure]]]
     }
     foreach figure {pm_high_deg pm_low_deg} {
-        puts [lsearch -inline $loop "$figure = *"]
+        puts [figures::text [list $figure [dict get $loop $figure]]]
     }
     puts [format "plate_wiring_ff = %.3f" [expr {$total * 1e15}]]
 }

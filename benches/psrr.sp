@@ -16,16 +16,13 @@ iph_l    in_l     vssl_l   dc 0
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 ac dec 50 1e3 10e6
 
 * OUT is read against the local ground, as the ADC sees it
-let gain_h = vdb(out_h, vssl_h)
-let gain_l = vdb(out_l, vssl_l)
-meas ac psrr_high_100k_db find gain_h at=100e3
-meas ac psrr_high_1m_db   find gain_h at=1e6
-meas ac psrr_low_100k_db  find gain_l at=100e3
-meas ac psrr_low_1m_db    find gain_l at=1e6
-let worst = max(psrr_high_1m_db, psrr_low_1m_db)
-echo "psrr_1m_db = $&worst"
+let gain_h = v(out_h) - v(vssl_h)
+let gain_l = v(out_l) - v(vssl_l)
+wrdata psrr.dat gain_h gain_l
 .endc
 .end

@@ -23,23 +23,16 @@ iph_lf   in_lf    vssl_lf  pwl(0 0 1u 0 1.01u {1/20e3})
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save i(vdd_h0) i(vdd_hf) i(vdd_l0) i(vdd_lf) v(out_hf) v(out_lf)
 tran 5n 20u 0 20n
 
-* Average over the settled second half
-meas tran i_h0 avg i(vdd_h0) from=10u to=20u
-meas tran i_hf avg i(vdd_hf) from=10u to=20u
-meas tran i_l0 avg i(vdd_l0) from=10u to=20u
-meas tran i_lf avg i(vdd_lf) from=10u to=20u
-let idd = -1e6*min(min(i_h0, i_hf), min(i_l0, i_lf))
-let ih0 = -1e6*i_h0
-let ihf = -1e6*i_hf
-let il0 = -1e6*i_l0
-let ilf = -1e6*i_lf
-echo "idd_high_zero_ua = $&ih0"
-echo "idd_high_full_ua = $&ihf"
-echo "idd_low_zero_ua = $&il0"
-echo "idd_low_full_ua = $&ilf"
-echo "idd_ua = $&idd"
+* Supply currents; measure/figures.tcl averages the settled second half
+let i_h0 = i(vdd_h0)
+let i_hf = i(vdd_hf)
+let i_l0 = i(vdd_l0)
+let i_lf = i(vdd_lf)
+wrdata supply.dat i_h0 i_hf i_l0 i_lf
 .endc
 .end

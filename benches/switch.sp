@@ -25,21 +25,17 @@ iout_l   out_l    0        1u
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save v(ota_out) v(xhigh.rng_hi) v(xlow.rng_lo) v(out_h) v(out_l)
 dc vota 0.3 1.4 0.01
 
+* Gate resistances over the sweep; measure/figures.tcl takes the value at
+* 1.4 V and the worst
 let force_h = (v(ota_out) - v(xhigh.rng_hi))/3u
 let force_l = (v(ota_out) - v(xlow.rng_lo))/21u
 let sense_h = (v(xhigh.rng_hi) - v(out_h))/1u
 let sense_l = (v(xlow.rng_lo) - v(out_l))/1u
-
-* At 1.4 V, and the worst over the sweep
-let last = length(force_h) - 1
-let force_1v4 = max(force_h[last], force_l[last])
-let force_max = max(vecmax(force_h), vecmax(force_l))
-let sense_max = max(vecmax(sense_h), vecmax(sense_l))
-echo "force_1v4_ohm = $&force_1v4"
-echo "force_max_ohm = $&force_max"
-echo "sense_max_ohm = $&sense_max"
+wrdata switch.dat force_h force_l sense_h sense_l
 .endc
 .end

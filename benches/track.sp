@@ -62,28 +62,17 @@ rsmpb_l  smpb_d   smpb_l   1k
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save v(out_h) v(out_l) v(cs_h) v(cs_l)
 tran 1n 11u 0 2n
 
-* Settled level, then the last time the sample is 0.5 LSB of 10 bits away
-let half_lsb = 0.5/1024
-meas tran final_h avg v(out_h) from=7.9u to=8u
-meas tran final_l avg v(out_l) from=7.9u to=8u
-let error_h = abs(v(cs_h) - final_h)
-let error_l = abs(v(cs_l) - final_l)
-meas tran last_h when error_h=$&half_lsb cross=LAST
-meas tran last_l when error_l=$&half_lsb cross=LAST
-meas tran end_h find error_h at=11u
-meas tran end_l find error_l at=11u
-let track_h = (last_h - 8.005e-6)*1e9
-let track_l = (last_l - 8.005e-6)*1e9
-let end_lsb_h = end_h*1024
-let end_lsb_l = end_l*1024
-echo "final_high_v = $&final_h"
-echo "final_low_v = $&final_l"
-echo "track_high_ns = $&track_h"
-echo "track_low_ns = $&track_l"
-echo "end_error_high_lsb = $&end_lsb_h"
-echo "end_error_low_lsb = $&end_lsb_l"
+* measure/figures.tcl takes the settled level just before the sample, then
+* the last time the sample is 0.5 LSB of 10 bits away from it
+let output_h = v(out_h)
+let output_l = v(out_l)
+let sample_h = v(cs_h)
+let sample_l = v(cs_l)
+wrdata track.dat output_h output_l sample_h sample_l
 .endc
 .end

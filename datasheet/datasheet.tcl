@@ -207,7 +207,7 @@ proc datasheet::main {extracted schematic core track} {
         ready_delay_us   "RANGE to READY (us)"                      %.3f
         settle_us        "Opening to OUT within 1% of FS (us)"      %.3f
     }]
-    datasheet::generated results_track.rst [datasheet::corner_table $track track run.log {
+    datasheet::generated results_track.rst [datasheet::corner_table $track track post.log {
         track_high_ns "High range (ns)" %.0f
         track_low_ns  "Low range (ns)"  %.0f
     }]
