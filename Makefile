@@ -163,10 +163,10 @@ signoff: all
 crossings: all
 	tclsh measure/crossings.tcl
 
-# Typical curves and the core layout, committed
+# Typical curves and the channel layout, committed
 plots: all
 	tclsh datasheet/plots.tcl
-	$(PYTHON_EXE) layout/plot.py build/gds/tia_core.gds doc/plots/tia_core_layout.png 900
+	$(PYTHON_EXE) layout/plot.py build/gds/tia_channel.gds doc/plots/tia_channel_layout.png 400
 
 # ============================================================================
 # Datasheet

@@ -278,3 +278,119 @@ findings below.
        late derate.
      - flow bench (rows flow_violations, flow_slack_slow and
        flow_slack_fast), each corner timed in a session of its own
+
+5. Review of the drawn and signed-off channel
+=============================================
+
+The signed-off channel was rebuilt from a clean clone and read as a
+designer would: its benches, logic, constraints and layout, and its
+extracted netlist net by net. The table below gives the findings and what
+now covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21
+     - RANGE changes inside the setup window of READY's flop. READY's next
+       state read the RANGE pin and the first synchroniser stage, so READY
+       could go metastable, and the SDC timed RANGE as an ordinary input.
+     - serious (logic)
+     - READY is decided from synchronised state only. The SDC cuts the
+       path from RANGE to the first synchroniser stage alone. A sample
+       within three clock edges of a RANGE change belongs to the old range
+       (datasheet, range control).
+     - logic bench with RANGE edges at every phase of the clock, inside the
+       setup and hold window too, on the RTL and the gate netlist, and a
+       structural check of READY's fan-in; flow bench
+   * - R22
+     - A swapped edge in the overshoot, a margin read at the wrong
+       crossing, a -3 dB search that returns the start frequency, or a
+       failed measure that keeps its old value would all sign off, because
+       the figures were computed inside the decks.
+     - serious
+     - The decks write their waveforms, and measure/figures.tcl computes
+       every figure. A missing, stale or garbled table, or a crossing that
+       never comes, fails the run.
+     - tests/figures.test on second-order steps with unequal damping on
+       the two edges, two-pole loops of known margin, RC and RLC corners, a
+       non-monotonic DAC table and failing inputs, with each worst taken in
+       both orders
+   * - R23
+     - Magic counts metal4 over metal3 inside each MIM as wire capacitance
+       between its plates, so every extracted Cf and Cc is about 4.4% too
+       large and the extracted step and loop rows are optimistic.
+     - serious
+     - The sign-off extraction is kept. The mim bench drops every wire
+       capacitor between the plates of each MIM in the extracted channel
+       and runs step and loop again.
+     - rows overshoot_high_unscreened, overshoot_low_unscreened,
+       pm_high_unscreened and pm_low_unscreened at ss_hot_rclow
+   * - R24
+     - The core was 301 by 208 um with its leaves in one row and 70% of it
+       empty, so it could not be tiled into a column.
+     - serious (column)
+     - The channel is drawn as one block 120 um wide, the column pitch,
+       with the OTA over fb_net over the bias receiver, and the trim DAC
+       under the core.
+     - channel configuration (DRC, LVS, row pitch on tia_channel.width_um),
+       coupling bench on the extracted channel
+   * - R25
+     - The sense gates tapped the range node's track about 35 um past the
+       resistor's end, so about 13 Ohm of force path lay inside the sensed
+       loop, which a capacitance extraction cannot see.
+     - serious (technique)
+     - Each range node's last contact carries separate force and sense
+       vias, and the sense track runs on its own to the sense gate.
+     - dc bench on the channel extracted with wire resistance
+       (``make rc-dc``), recorded in the design notes
+   * - R26
+     - The core bench replaced the trim DAC with two ideal 0.9 uA sources.
+     - moderate
+     - trim_dac is instantiated in the core bench.
+     - core configuration, row ratio
+   * - R27
+     - The loop bench rebuilt the core from its leaves with estimated wire
+       loads, so the drawn coupling between OTA_OUT, the range nodes and IN
+       never entered the loop.
+     - serious
+     - The loop command splits the OTA_OUT net of the extracted channel:
+       the force gates move to the far side of the probe, the second stage,
+       Cc and the wiring stay on the OTA side.
+     - loop bench at 0%, 50% and 90% of full scale (rows pm_high, pm_low);
+       split tests in tests/netlist.test
+   * - R28
+     - Bandwidth was read at zero input only, while the second-stage gm
+       falls by about 30% near low-range full scale.
+     - moderate
+     - The ac bench runs at 0%, 50% and 90% of full scale and takes the
+       worst in each range.
+     - rows bw_low and bw_high
+   * - R29
+     - A DAC whose step halves or doubles still passed the step row in
+       LSB, and the trim range was never held against the raw offset.
+     - moderate
+     - Rows on the input-referred step at every corner and on the margin
+       by which the end codes bracket zero in each of 30 samples. The DAC
+       units are drawn common-centroid.
+     - rows trim_step and trim_range_mismatch (trim bench), rows
+       trim_monotonic and trim_monotonic_mismatch on the drawn DAC
+   * - R30
+     - The ota bench loaded the OTA with ideal switch stand-ins. The flow
+       report passed unconstrained endpoints. An 8 pF detector was not
+       stated. The supply figure leaves out IBIAS. The model left out the
+       TRIM_A wire load. The ring around the resistor array was contacted
+       on two legs.
+     - minor
+     - The ota bench is loaded by fb_net in the low range. The flow report
+       fails on any unconstrained endpoint. The datasheet states the
+       detector range and that idd_ua excludes IBIAS. The model fit puts the
+       drawn channel's wiring on both trim nodes. The ring is contacted on
+       all four legs.
+     - ota bench, flow bench and tests/flow.test, model bench, datasheet,
+       DRC and LVS of fb_net
