@@ -157,11 +157,18 @@ test:
 
 signoff: all
 	signoff run signoff/core.toml
+	signoff run signoff/channel.toml
 	signoff run $(CONFIG)
 
 # Block and channel benches at the corner crossings, outside CI
 crossings: all
 	tclsh measure/crossings.tcl
+
+# The dc bench on the channel extracted with wire resistance, outside CI.
+# Magic's resistance extraction of the channel takes about 7 minutes.
+.PHONY: rc-dc
+rc-dc: all
+	signoff sim measure/rc.toml dc --corner tt --out build/rc
 
 # Typical curves and the channel layout, committed
 plots: all
