@@ -25,3 +25,13 @@ set_input_delay  {*}$outside -max $io_budget $inputs
 set_input_delay  {*}$outside -min 1.0        $inputs
 set_output_delay {*}$outside -max $io_budget [all_outputs]
 set_output_delay {*}$outside -min 0.0        [all_outputs]
+
+# RANGE is asynchronous to CLK and may change inside the setup window of the
+# first synchroniser stage, which then resolves for a whole period before
+# range_sync samples it. No setup or hold figure on that one arc means
+# anything, so it is a false path; any other load of RANGE stays timed.
+set first_stage [get_pins range_meta*/D]
+if {[llength $first_stage] != 1} {
+    error "constraint.sdc: [llength $first_stage] pins match the first synchroniser stage, not one"
+}
+set_false_path -from [get_ports RANGE] -to $first_stage

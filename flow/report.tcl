@@ -14,7 +14,13 @@ read_sdc $::env(REPORT_SDC)
 set sta_recovery_removal_checks_enabled 1
 report_checks -path_delay max -format full_clock_expanded -digits 4
 report_checks -path_delay min -format full_clock_expanded -digits 4
+
+# Constraint checks
+# Everything between the markers is parsed by run.tcl, which fails on any
+# warning, an unconstrained endpoint above all: no slack is reported for it.
+puts "checks begin"
 check_setup -verbose
+puts "checks end"
 
 puts [format "figure setup_ns %.4f" [worst_slack -max]]
 puts [format "figure hold_ns %.4f" [worst_slack -min]]

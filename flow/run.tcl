@@ -26,6 +26,48 @@ proc flow::figure {output name} {
     return $value
 }
 
+# Problems that check_setup printed between the report session's markers,
+# as a dict from each warning to its pins. A missing section or a line that
+# reads otherwise is an error.
+proc flow::setup_checks {output} {
+    set lines [split $output \n]
+    set begin [lsearch -all -exact $lines "checks begin"]
+    set end   [lsearch -all -exact $lines "checks end"]
+    if {[llength $begin] != 1 || [llength $end] != 1 || $end < $begin} {
+        error "the report session printed no single section of setup checks"
+    }
+
+    set problems [dict create]
+    set warning ""
+    foreach line [lrange $lines [expr {$begin + 1}] [expr {$end - 1}]] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {[regexp {^Warning: (There (?:is|are) [0-9]+ .+)\.$} $line -> warning]} {
+            dict set problems $warning {}
+        } elseif {$warning ne "" && [regexp {^\s+(\S+)$} $line -> pin]} {
+            dict lappend problems $warning $pin
+        } else {
+            error "unparsed line in the setup checks: $line"
+        }
+    }
+    return $problems
+}
+
+# An error naming every problem of the setup checks, an unconstrained
+# endpoint above all, since no slack figure covers it
+proc flow::require_constrained {corner output} {
+    set problems [flow::setup_checks $output]
+    if {[dict size $problems] == 0} {
+        return
+    }
+    set listed {}
+    dict for {warning pins} $problems {
+        lappend listed "$warning ([join $pins {, }])"
+    }
+    error "the $corner corner fails its setup checks: [join $listed {; }]"
+}
+
 # Violations left by the detailed router, from its metrics
 proc flow::route_errors {metrics} {
     if {![regexp {"detailedroute__route__drc_errors":\s*([0-9]+)} $metrics -> count]} {
@@ -85,6 +127,7 @@ proc flow::main {root} {
             error "the $corner report session failed ($message), see $log"
         }
         set output [deck::read_text $log]
+        flow::require_constrained $corner $output
         set setup [flow::figure $output setup_ns]
         set hold  [flow::figure $output hold_ns]
         if {max($setup, $hold) >= 100.0} {

@@ -32,6 +32,8 @@ module range_ctrl #(
     logic [COUNT_BITS-1:0] count;
 
     // RANGE synchroniser
+    // range_meta can go metastable when RANGE moves near an edge, so it
+    // feeds range_sync and nothing else; the SDC leaves its input untimed.
     always_ff @(posedge CLK or negedge RST_N) begin
         if (!RST_N) begin
             range_meta <= 1'b0;
@@ -89,17 +91,13 @@ module range_ctrl #(
     end
 
     // READY
-    // The pin and both synchroniser stages are compared with the applied
-    // range as well, so READY falls at the first edge after RANGE changes
-    // and stays low until the change has passed the synchroniser. A pin or
-    // first-stage value that resolves apart from the second stage costs
-    // READY one cycle, since READY is decided again at every edge.
+    // READY reads range_sync and the sequence alone, so it falls at the
+    // restart, one edge after a change reaches range_sync.
     always_ff @(posedge CLK or negedge RST_N) begin
         if (!RST_N) begin
             READY <= 1'b0;
         end else begin
-            READY <= phase == DONE && range_sync == target &&
-                     range_meta == target && RANGE == target;
+            READY <= phase == DONE && range_sync == target;
         end
     end
 

@@ -17,8 +17,15 @@ module range_ctrl_tb;
     localparam int STEP_OPEN  = 3;
     localparam int STEP_READY = STEP_OPEN + SETTLE_CYCLES;
 
-    // Stimulus is applied this long after a rising edge. Outputs are sampled
-    // at the falling edge, so no stimulus lands on a sample.
+    // RANGE moves at any time in the cycle, edges included. A move this
+    // close to an edge may be taken at that edge or the next, so the model
+    // keeps both outcomes and steps once the window has passed. The kit
+    // flop's setup at the slow corner is 0.3 ns, 1.3 ns at 2.5 ns slews.
+    localparam real WINDOW = 1.5;
+    localparam real LAG    = 2.5;
+    localparam int  MODELS = 16;
+
+    // Reset and the directed cases act this long after a rising edge
     localparam real EARLY = 20.0;
     localparam real LATE  = 80.0;
 
@@ -41,62 +48,7 @@ module range_ctrl_tb;
     always #50 CLK = !CLK;
 
     // ========================================================================
-    // Reference model
-    // ========================================================================
-
-    logic model_first;
-    logic model_request;
-    logic model_range;
-    int   model_step;
-    logic model_fhi, model_flo, model_shi, model_slo, model_ready;
-
-    always @(posedge CLK or negedge RST_N) begin
-        if (!RST_N) begin
-            model_first   <= 1'b0;
-            model_request <= 1'b0;
-            model_range   <= 1'b0;
-            model_step    <= STEP_OPEN;
-            model_fhi     <= 1'b0;
-            model_flo     <= 1'b1;
-            model_shi     <= 1'b0;
-            model_slo     <= 1'b1;
-            model_ready   <= 1'b0;
-        end else begin
-            model_first   <= RANGE;
-            model_request <= model_first;
-
-            if (model_request !== model_range) begin
-                model_range <= model_request;
-                model_step  <= 0;
-                model_ready <= 1'b0;
-            end else begin
-                if (model_step < STEP_READY)
-                    model_step <= model_step + 1;
-
-                if (model_step + 1 == STEP_CLOSE) begin
-                    if (model_range) model_fhi <= 1'b1;
-                    else             model_flo <= 1'b1;
-                end
-                if (model_step + 1 == STEP_SENSE) begin
-                    model_shi <= model_range;
-                    model_slo <= !model_range;
-                end
-                if (model_step + 1 == STEP_OPEN) begin
-                    if (model_range) model_flo <= 1'b0;
-                    else             model_fhi <= 1'b0;
-                end
-                if (model_step + 1 == STEP_READY)
-                    model_ready <= 1'b1;
-
-                // A request at the pin or in the synchroniser drops READY now
-                if (RANGE !== model_range || model_first !== model_range)
-                    model_ready <= 1'b0;
-            end
-        end
-    end
-
-    // ========================================================================
-    // Checks at every edge
+    // Counts
     // ========================================================================
 
     int checks   = 0;
@@ -111,6 +63,7 @@ module range_ctrl_tb;
     int rises         = 0;
     int exact_rises   = 0;
     int sense_moves   = 0;
+    int ready_falls   = 0;
 
     string case_name = "reset";
 
@@ -120,31 +73,184 @@ module range_ctrl_tb;
             $display("FAIL %t, %s: %s", $time, case_name, what);
     endtask
 
-    task automatic expect_output(input string name, input logic seen, input logic wanted);
-        checks++;
-        if (seen !== wanted) begin
-            failed_model++;
-            fail($sformatf("%s is %b, model %b", name, seen, wanted));
+    // ========================================================================
+    // Reference model
+    // ========================================================================
+
+    typedef struct packed {
+        logic       first;
+        logic       request;
+        logic       range;
+        logic [7:0] step;
+        logic       fhi;
+        logic       flo;
+        logic       shi;
+        logic       slo;
+        logic       ready;
+    } model_t;
+
+    function automatic model_t model_reset();
+        model_t model;
+        model.first   = 1'b0;
+        model.request = 1'b0;
+        model.range   = 1'b0;
+        model.step    = STEP_OPEN;
+        model.fhi     = 1'b0;
+        model.flo     = 1'b1;
+        model.shi     = 1'b0;
+        model.slo     = 1'b1;
+        model.ready   = 1'b0;
+        return model;
+    endfunction
+
+    // One edge with PIN taken by the first stage. READY reads only the
+    // synchronised request, so it falls at the restart.
+    function automatic model_t model_step(input model_t model, input logic pin);
+        model_t next;
+        int     step;
+        next         = model;
+        step         = model.step;
+        next.first   = pin;
+        next.request = model.first;
+
+        if (model.request !== model.range) begin
+            next.range = model.request;
+            next.step  = 0;
+            next.ready = 1'b0;
+        end else begin
+            if (step < STEP_READY)
+                next.step = step + 1;
+
+            if (step + 1 == STEP_CLOSE) begin
+                if (model.range) next.fhi = 1'b1;
+                else             next.flo = 1'b1;
+            end
+            if (step + 1 == STEP_SENSE) begin
+                next.shi = model.range;
+                next.slo = !model.range;
+            end
+            if (step + 1 == STEP_OPEN) begin
+                if (model.range) next.flo = 1'b0;
+                else             next.fhi = 1'b0;
+            end
+            if (step + 1 == STEP_READY)
+                next.ready = 1'b1;
         end
-    endtask
+        return next;
+    endfunction
+
+    function automatic logic [4:0] model_outputs(input model_t model);
+        return {model.fhi, model.flo, model.shi, model.slo, model.ready};
+    endfunction
+
+    // Outcomes still consistent with every output seen
+    model_t models [MODELS];
+    int     kept = 1;
+
+    initial models[0] = model_reset();
+
+    always @(negedge RST_N) begin
+        models[0] = model_reset();
+        kept      = 1;
+    end
+
+    // ========================================================================
+    // RANGE around each edge
+    // ========================================================================
+
+    // Moves of RANGE since the last edge's window
+    realtime move_times[$];
+    logic    move_values[$];
+    logic    range_settled = 1'b0;
+
+    always @(RANGE) begin
+        move_times.push_back($realtime);
+        move_values.push_back(RANGE);
+    end
+
+    // Values RANGE held from FROM to TO, as a mask with bit 0 for low and
+    // bit 1 for high
+    function automatic logic [1:0] held(input realtime from, input realtime to);
+        logic [1:0] values;
+        values = '0;
+        while (move_times.size() > 0 && move_times[0] <= from) begin
+            range_settled = move_values[0];
+            void'(move_times.pop_front());
+            void'(move_values.pop_front());
+        end
+        values[range_settled] = 1'b1;
+        foreach (move_times[index])
+            if (move_times[index] <= to)
+                values[move_values[index]] = 1'b1;
+        return values;
+    endfunction
+
+    // Masks of the pin at the last three edges, the newest first; the
+    // registers read low through reset
+    logic [1:0] pin_edges [3] = '{2'b01, 2'b01, 2'b01};
+    int         window_edges = 0;
+
+    always @(negedge RST_N)
+        pin_edges = '{2'b01, 2'b01, 2'b01};
+
+    always @(posedge CLK) begin
+        realtime    edge_time;
+        bit         running;
+        logic [1:0] pin;
+        model_t     next [MODELS];
+        int         count;
+        model_t     candidate;
+        bit         known;
+
+        count     = 0;
+        edge_time = $realtime;
+        running   = RST_N === 1'b1;
+        #(LAG);
+
+        pin = held(edge_time - WINDOW, edge_time + WINDOW);
+        if (running && RST_N === 1'b1) begin
+            if (pin == 2'b11) window_edges++;
+            pin_edges[2] = pin_edges[1];
+            pin_edges[1] = pin_edges[0];
+            pin_edges[0] = pin;
+
+            for (int index = 0; index < kept; index++)
+                for (int value = 0; value < 2; value++) begin
+                    if (!pin[value]) continue;
+                    candidate = model_step(models[index], value[0]);
+                    known = 1'b0;
+                    for (int other = 0; other < count; other++)
+                        if (next[other] === candidate) known = 1'b1;
+                    if (known) continue;
+                    if (count == MODELS) begin
+                        fail($sformatf("more than %0d outcomes to keep", MODELS));
+                        continue;
+                    end
+                    next[count] = candidate;
+                    count++;
+                end
+            for (int index = 0; index < count; index++)
+                models[index] = next[index];
+            kept = count;
+        end
+    end
+
+    // ========================================================================
+    // Checks at every falling edge
+    // ========================================================================
 
     // Edges since a force switch last opened, the release of reset counting
     // as an opening. A restart that finds its switches already set moves
     // none, and READY then comes later than SETTLE_CYCLES after the last
     // opening, so the exact count is held only with no request change since.
-    int   since_open = 0;
-    bit   opened     = 1'b1;
-    bit   reset_seen = 1'b1;
-    logic last_fhi, last_flo, last_shi, last_slo, last_ready, last_request;
+    int         since_open = 0;
+    bit         opened     = 1'b1;
+    bit         reset_seen = 1'b1;
+    logic       last_fhi, last_flo, last_shi, last_slo, last_ready;
+    logic [1:0] last_requests;
 
     always @(posedge CLK)
         if (RST_N) since_open = since_open + 1;
-
-    // RANGE as the registers saw it at the last rising edge
-    logic pin_at_edge = 1'b0;
-
-    always @(posedge CLK)
-        pin_at_edge <= RANGE;
 
     always @(negedge RST_N) begin
         since_open = 0;
@@ -153,14 +259,38 @@ module range_ctrl_tb;
     end
 
     always @(negedge CLK) begin
-        logic applied_known;
-        logic applied;
+        logic [4:0] seen;
+        int         matched;
+        model_t     outcome;
+        logic [1:0] requests;
+        logic [1:0] accepted;
+        logic       applied_known;
+        logic       applied;
 
-        expect_output("FHI",   FHI,   model_fhi);
-        expect_output("FLO",   FLO,   model_flo);
-        expect_output("SHI",   SHI,   model_shi);
-        expect_output("SLO",   SLO,   model_slo);
-        expect_output("READY", READY, model_ready);
+        // Outputs against the outcomes kept
+        seen    = {FHI, FLO, SHI, SLO, READY};
+        matched = 0;
+        for (int index = 0; index < kept; index++)
+            if (model_outputs(models[index]) === seen) begin
+                models[matched] = models[index];
+                matched++;
+            end
+        checks++;
+        if (matched == 0) begin
+            failed_model++;
+            fail($sformatf("FHI FLO SHI SLO READY are %b, model %b%0s", seen,
+                           model_outputs(models[0]),
+                           kept > 1 ? $sformatf(" or %0d others", kept - 1) : ""));
+        end else begin
+            kept = matched;
+        end
+        requests = '0;
+        accepted = '0;
+        for (int index = 0; index < kept; index++) begin
+            outcome = models[index];
+            requests[outcome.request] = 1'b1;
+            accepted[outcome.range]   = 1'b1;
+        end
 
         // One force switch always closed
         checks++;
@@ -169,30 +299,42 @@ module range_ctrl_tb;
             fail("both force switches open");
         end
 
-        // READY only on the synchronised request, fully applied
+        // READY only on the accepted request, fully applied
         applied_known = (SHI ^ SLO) === 1'b1 && (FHI ^ FLO) === 1'b1 && FHI === SHI;
         applied       = SHI;
         checks++;
-        if (READY !== 1'b0 && !(applied_known && applied === model_request)) begin
+        if (READY !== 1'b0 && !(applied_known && accepted == (2'b01 << applied))) begin
             failed_ready++;
-            fail($sformatf("READY high with request %b and FHI FLO SHI SLO %b%b%b%b",
-                           model_request, FHI, FLO, SHI, SLO));
+            fail($sformatf("READY high with the accepted range %0s and FHI FLO SHI SLO %b%b%b%b",
+                           accepted == 2'b11 ? "either" : accepted[1] ? "high" : "low",
+                           FHI, FLO, SHI, SLO));
         end
 
-        // READY low from the first edge at which the pin differs
+        // READY low from the edge after a change reaches the second stage
         checks++;
-        if (READY !== 1'b0 && !(applied_known && applied === pin_at_edge)) begin
+        if (READY !== 1'b0 && pin_edges[2] == (2'b01 << !applied)) begin
             failed_ready++;
-            fail($sformatf("READY high with RANGE %b at the last edge and FHI FLO SHI SLO %b%b%b%b",
-                           pin_at_edge, FHI, FLO, SHI, SLO));
+            fail($sformatf("READY high with RANGE %b two edges ago and FHI FLO SHI SLO %b%b%b%b",
+                           !applied, FHI, FLO, SHI, SLO));
         end
 
         if (!reset_seen) begin
+            // READY falls only for a change at the second stage, never
+            // for one still in the first
+            if (last_ready === 1'b1 && READY === 1'b0) begin
+                checks++;
+                ready_falls++;
+                if (!pin_edges[2][!last_shi]) begin
+                    failed_ready++;
+                    fail($sformatf("READY fell with the second stage still at %b", last_shi));
+                end
+            end
+
             if ((last_fhi === 1'b1 && FHI === 1'b0) || (last_flo === 1'b1 && FLO === 1'b0)) begin
                 since_open = 0;
                 opened     = 1'b1;
             end
-            if (model_request !== last_request)
+            if (requests !== last_requests)
                 opened = 1'b0;
 
             // READY rises a fixed count after the opening
@@ -218,13 +360,13 @@ module range_ctrl_tb;
             end
         end
 
-        last_fhi     = FHI;
-        last_flo     = FLO;
-        last_shi     = SHI;
-        last_slo     = SLO;
-        last_ready   = READY;
-        last_request = model_request;
-        reset_seen   = !RST_N;
+        last_fhi      = FHI;
+        last_flo      = FLO;
+        last_shi      = SHI;
+        last_slo      = SLO;
+        last_ready    = READY;
+        last_requests = requests;
+        reset_seen    = !RST_N;
     end
 
     // ========================================================================
@@ -235,10 +377,11 @@ module range_ctrl_tb;
         repeat (count) @(posedge CLK);
     endtask
 
-    // Sets RANGE a given time after the next rising edge
+    // Sets RANGE a given time after the next rising edge; at no time at all,
+    // it races the registers for that edge
     task automatic drive(input logic value, input real offset);
         @(posedge CLK);
-        #(offset);
+        if (offset > 0.0) #(offset);
         RANGE = value;
     endtask
 
@@ -274,12 +417,26 @@ module range_ctrl_tb;
         return low + value % (high - low + 1);
     endfunction
 
-    // Any time in a cycle except near the edges and the sample
+    // Reset away from the edges and the sample
     function automatic real moment();
         int slot;
         slot = pick(0, 1);
         return slot ? real'(pick(55, 95)) : real'(pick(5, 45));
     endfunction
+
+    // RANGE at any time, half of the moves inside the window of an edge
+    function automatic real any_moment();
+        case (pick(0, 3))
+            0:       return 0.0;
+            1:       return real'(pick(1, 150)) / 100.0;
+            2:       return 100.0 - real'(pick(1, 150)) / 100.0;
+            default: return real'(pick(0, 9999)) / 100.0;
+        endcase
+    endfunction
+
+    task automatic wait_for(input real offset);
+        if (offset > 0.0) #(offset);
+    endtask
 
     task automatic random_run(input int cycles);
         int hold;
@@ -288,10 +445,10 @@ module range_ctrl_tb;
         reset_wait = pick(200, 6000);
         for (int cycle = 0; cycle < cycles; cycle++) begin
             @(posedge CLK);
-            #(moment());
             hold--;
             reset_wait--;
             if (reset_wait <= 0) begin
+                #(moment());
                 RST_N = 1'b0;
                 if (pick(0, 1)) begin
                     edges(pick(1, 3));
@@ -302,10 +459,12 @@ module range_ctrl_tb;
                 RST_N = 1'b1;
                 reset_wait = pick(200, 6000);
             end else if (hold <= 0) begin
+                wait_for(any_moment());
                 RANGE = !RANGE;
                 hold = pick(0, 1) ? pick(1, 40) : pick(STEP_READY, 100);
             end else if (pick(0, 99) == 0) begin
-                // Glitch between two edges, never sampled
+                // Glitch, sampled only when it meets an edge
+                wait_for(any_moment());
                 RANGE = !RANGE;
                 #(2.0);
                 RANGE = !RANGE;
@@ -315,6 +474,7 @@ module range_ctrl_tb;
 
     initial begin
         logic from;
+        real  phases[$];
 
         $timeformat(-9, 1, " ns", 12);
 
@@ -339,6 +499,21 @@ module range_ctrl_tb;
         start("high to low, late in the cycle");
         drive(1'b0, LATE);
         settle();
+
+        // A change each way at every phase of the cycle, whole nanoseconds
+        // apart, and 50 ps apart through the window around the edge
+        for (int whole = 0; whole < 100; whole++)
+            phases.push_back(real'(whole));
+        for (int fine = -30; fine <= 30; fine++)
+            if (fine % 20 != 0)
+                phases.push_back(fine < 0 ? 100.0 + 0.05 * fine : 0.05 * fine);
+        foreach (phases[index]) begin
+            start($sformatf("change at %.2f ns after an edge", phases[index]));
+            drive(1'b1, phases[index]);
+            settle();
+            drive(1'b0, phases[index]);
+            settle();
+        end
 
         // A change back at every step of a sequence
         for (int direction = 0; direction < 2; direction++) begin
@@ -432,8 +607,9 @@ module range_ctrl_tb;
         random_run(RANDOM_CYCLES);
         edges(STEP_READY + 6);
 
-        $display("READY rises %0d, %0d of them timed exactly; sense swaps %0d",
-                 rises, exact_rises, sense_moves);
+        $display("READY rises %0d, %0d of them timed exactly, falls %0d; sense swaps %0d",
+                 rises, exact_rises, ready_falls, sense_moves);
+        $display("edges with RANGE moving inside their window %0d", window_edges);
         $display("failed checks: model %0d, force %0d, ready %0d, settle %0d, sense %0d",
                  failed_model, failed_force, failed_ready, failed_settle, failed_sense);
         $display("SUMMARY range_ctrl_tb cases=%0d checks=%0d failed=%0d", cases, checks, failures);

@@ -51,4 +51,39 @@ test summary-repeated {two summary lines fail} -body {
         range_ctrl_tb {cases checks failed}
 } -returnCodes error -result {range_ctrl_tb printed 2 summary lines}
 
+# ============================================================================
+# READY's fan-in
+# ============================================================================
+
+set cells [logic::cell_pins [deck::read_text [file join $here cases ready_cells.v]]]
+set gates [deck::read_text [file join $here cases ready_gates.v]]
+
+test cells-known {pin directions from the blackbox form} -body {
+    dict get $cells sky130_fd_sc_hd__dfrtp_1
+} -result {Q output CLK input D input RESET_B input}
+
+test cells-none {a text without cells fails} -body {
+    logic::cell_pins "// nothing here\n"
+} -returnCodes error -result {no cell declarations in the pin directions}
+
+test fan-in-clean {READY behind the second stage only} -body {
+    logic::ready_fan_in $gates $cells
+} -result {sources {RST_N done range_sync target} forbidden {RANGE range_meta} read {}}
+
+test fan-in-first-stage {READY compared with the first stage} -body {
+    dict get [logic::ready_fan_in [string map {.A(range_sync) .A(range_meta)} $gates] $cells] read
+} -result range_meta
+
+test fan-in-pin {READY gated by the pin through logic} -body {
+    dict get [logic::ready_fan_in [string map {.B(done) .B(RANGE)} $gates] $cells] read
+} -result RANGE
+
+test fan-in-cell-unknown {a cell without pin directions fails} -body {
+    logic::ready_fan_in [string map {"dfrtp_1 _8_" "dfrtp_4 _8_"} $gates] $cells
+} -returnCodes error -result {no pin directions for the cell sky130_fd_sc_hd__dfrtp_4 of _8_}
+
+test fan-in-undriven {a net without a driver fails} -body {
+    logic::ready_fan_in [string map {.Q(done) .Q(finished)} $gates] $cells
+} -returnCodes error -result {the net done has no driver}
+
 cleanupTests
