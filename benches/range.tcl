@@ -224,29 +224,81 @@ proc range::change {waves out direction final vdd} {
         cycles    [expr {round(($ready_edge - $open_edge) / $period)}]]
 }
 
-# Slowest 10% to 90% edge of the enables, in ns
+# Edges of VALUES as {start end} pairs: each crossing of 10% of VDD in
+# DIRECTION paired with the next crossing of 90%. A start that turns back
+# through 10% first is a runt, and a crossing of 90% with no start before
+# it is a dip; neither is an edge. A start that does neither fails.
+proc range::edges {times values vdd direction} {
+    set back [expr {$direction eq "rise" ? "fall" : "rise"}]
+    if {$direction eq "rise"} {
+        lassign {0.1 0.9} first second
+    } else {
+        lassign {0.9 0.1} first second
+    }
+    set starts [range::crossings $times $values [expr {$first * $vdd}] $direction]
+    set ends [range::crossings $times $values [expr {$second * $vdd}] $direction]
+    set returns [range::crossings $times $values [expr {$first * $vdd}] $back]
+    set edges {}
+    foreach start $starts {
+        set end [range::first_after $ends $start]
+        set return [range::first_after $returns $start]
+        if {$end eq "" && $return eq ""} {
+            error "an edge at [format %.4g [expr {$start * 1e6}]] us does not cross from 10% to 90%"
+        }
+        if {$end ne "" && ($return eq "" || $end < $return)} {
+            lappend edges [list $start $end]
+        }
+    }
+    return $edges
+}
+
+# First of the sorted TIMES after AFTER, or an empty string
+proc range::first_after {times after} {
+    foreach time $times {
+        if {$time > $after} {
+            return $time
+        }
+    }
+    return ""
+}
+
+# Slowest 10% to 90% edge of the enables in ns, and the largest excursion
+# of an enable from its rail outside its own edges in V
 proc range::enable_edge {waves vdd} {
     set times [range::column $waves time]
     set slowest 0.0
+    set glitch 0.0
     foreach name {fhi flo shi slo} {
         set values [range::column $waves $name]
-        set count 0
-        foreach direction {rise fall} first {0.1 0.9} second {0.9 0.1} {
-            set starts [range::crossings $times $values [expr {$first * $vdd}] $direction]
-            set ends [range::crossings $times $values [expr {$second * $vdd}] $direction]
-            if {[llength $starts] != [llength $ends]} {
-                error "[string toupper $name] has an edge that does not cross from 10% to 90%"
+        set edges {}
+        foreach direction {rise fall} {
+            if {[catch {range::edges $times $values $vdd $direction} found]} {
+                error "[string toupper $name]: $found"
             }
-            foreach start $starts end $ends {
-                set slowest [expr {max($slowest, 1e9 * ($end - $start))}]
-                incr count
-            }
+            lappend edges {*}$found
         }
-        if {$count == 0} {
+        if {[llength $edges] == 0} {
             error "[string toupper $name] never switches"
         }
+        foreach edge $edges {
+            lassign $edge start end
+            set slowest [expr {max($slowest, 1e9 * ($end - $start))}]
+        }
+        foreach time $times value $values {
+            set inside 0
+            foreach edge $edges {
+                lassign $edge start end
+                if {$time >= $start && $time <= $end} {
+                    set inside 1
+                    break
+                }
+            }
+            if {!$inside} {
+                set glitch [expr {max($glitch, min(abs($value), abs($vdd - $value)))}]
+            }
+        }
     }
-    return $slowest
+    return [list $slowest $glitch]
 }
 
 # ============================================================================
@@ -310,7 +362,9 @@ proc range::report {waves finals vdd} {
     lappend lines [format "settle_us = %.6g" $value]
     set negated [dict map {name value} $margin {expr {-$value}}]
     lappend lines [format "settle_margin_us = %.6g" [expr {-[lindex [range::worst $negated] 1]}]]
-    lappend lines [format "enable_edge_ns = %.4g" [range::enable_edge $waves $vdd]]
+    lassign [range::enable_edge $waves $vdd] edge glitch
+    lappend lines [format "enable_edge_ns = %.4g" $edge]
+    lappend lines [format "enable_glitch_v = %.4g" $glitch]
     return $lines
 }
 

@@ -111,11 +111,18 @@ proc tia_channel::draw {} {
     }
 
     # VREF straight down the left edge, the right channel straight down
+    # with VSS shields between its lines, as in the core
     lassign [centre_of [port_at tia_core VREF]] x
     path metal3 $wire [list $x $core_y $x 0]
     set vref_x $x
     dict for {port x} $lines {
         path metal2 $wire [list $x $core_y $x 0]
+    }
+    set order [lsort -real [dict values $lines]]
+    foreach left [lrange $order 0 end-1] right [lrange $order 1 end] {
+        set x [expr {($left + $right) / 2.0}]
+        path metal2 $wire [list $x 1.0 $x [expr {$core_y + 1.0}]]
+        via_stack metal1 metal2 $x 1.0
     }
 
     # ------------------------------------------------------------------------

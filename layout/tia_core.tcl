@@ -145,11 +145,20 @@ proc tia_core::draw {} {
     # fb_net's lower ports down the right channel
     # ------------------------------------------------------------------------
 
+    # VSS shields run between the lines, because a switching enable
+    # otherwise kicks its neighbour by a tenth of the supply
+    set lines {}
     foreach port {OUT FHI FLO SHI SLO} {
         lassign [port_at fb_net $port] x1 y1 x2 y2
         set x [expr {($x1 + $x2) / 2.0}]
         path metal2 $wire [list $x $y2 $x 0]
         set foot($port) [list [expr {$x - $wire / 2.0}] 0 [expr {$x + $wire / 2.0}] 1.0]
+        lappend lines $x
+    }
+    foreach left [lrange $lines 0 end-1] right [lrange $lines 1 end] {
+        set x [expr {($left + $right) / 2.0}]
+        path metal2 $wire [list $x 1.0 $x [expr {$fb_y - 0.5}]]
+        via_stack metal1 metal2 $x 1.0
     }
 
     # ------------------------------------------------------------------------

@@ -141,8 +141,50 @@ test change-missing-column {an output that is not in the record} -body {
 } -returnCodes error -result {no out3 in the waveforms}
 
 test enable-edge {slowest 10% to 90% edge of the enables} -body {
-    near [range::enable_edge $waves 1.8] 0.8 1e-6
+    near [lindex [range::enable_edge $waves 1.8] 0] 0.8 1e-6
 } -result 1
+
+# A rise from 0 to 1.8 V over 10 ns at 10 ns, a dip to 1.5 V at 40 ns, a
+# fall over 5 ns at 60 ns and a bump to 0.2 V at 80 ns
+proc glitch_wave {} {
+    set times  {0 10e-9 20e-9 39e-9 40e-9 41e-9 60e-9 65e-9 79e-9 80e-9 81e-9 100e-9}
+    set values {0 0     1.8   1.8   1.5   1.8   1.8   0     0     0.2   0     0}
+    return [list $times $values]
+}
+
+test edges-paired {each 10% crossing pairs with the next 90% crossing} -body {
+    lassign [glitch_wave] times values
+    set edges [concat [range::edges $times $values 1.8 rise] [range::edges $times $values 1.8 fall]]
+    lmap edge $edges {lmap time $edge {format %.1f [expr {$time * 1e9}]}}
+} -result {{11.0 19.0} {60.5 64.5}}
+
+test edges-glitch {a dip that never reaches 10% is no edge} -body {
+    lassign [glitch_wave] times values
+    set waves [dict create time $times fhi $values flo $values shi $values slo $values]
+    lassign [range::enable_edge $waves 1.8] edge glitch
+    list [format %.1f $edge] [format %.2f $glitch]
+} -result {8.0 0.30}
+
+test edges-glitch-low {a bump on a low enable counts as well} -body {
+    lassign [glitch_wave] times values
+    set bump [lreplace $values 4 4 1.8]
+    set quiet [lreplace $bump 9 9 0]
+    set waves [dict create time $times fhi $quiet flo $quiet shi $quiet slo $bump]
+    format %.2f [lindex [range::enable_edge $waves 1.8] 1]
+} -result 0.20
+
+test edges-runt {a pulse that turns back before 90% is no edge} -body {
+    set times  {0 10e-9 20e-9 30e-9 40e-9 50e-9}
+    set values {0 0     1.0   1.0   0     1.8}
+    set edges [range::edges $times $values 1.8 rise]
+    lmap edge $edges {lmap time $edge {format %.1f [expr {$time * 1e9}]}}
+} -result {{41.0 49.0}}
+
+test edges-unfinished {an edge that stops between 10% and 90% fails} -body {
+    set times  {0 10e-9 20e-9 30e-9}
+    set values {0 0     1.0   1.0}
+    range::edges $times $values 1.8 rise
+} -returnCodes error -match glob -result {an edge at 0.01* us does not cross from 10% to 90%}
 
 # ============================================================================
 # Worst case and final values
