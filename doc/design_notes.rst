@@ -290,3 +290,108 @@ at 1e-5 counts right at ff_hot_rchigh, so the range deck runs at 1e-5 at
 every corner. A kit clkbuf_4 between the clock source and the flip-flops
 did not cure it and raised the error at READY at tt from 0.022% to 0.079%,
 so the clock source drives the flip-flops directly.
+
+7.4 READY sampled the asynchronous RANGE pin
+--------------------------------------------
+
+The fix of 7.1 made READY compare the RANGE pin and the first synchroniser
+stage, range_meta, with the applied range. A RANGE edge inside the setup
+window of READY's flop, or a metastable range_meta, could then leave READY
+itself metastable, and READY leaves the chip. The SDC timed RANGE as an
+ordinary input, and the benches kept RANGE edges at least 20 ns from the
+clock with a reference model that copied the rule, so nothing reported it.
+
+READY is now decided from range_sync and the sequence alone. It falls at
+the restart, the third rising edge after a RANGE change, or the fourth when
+the change meets the first stage's setup window, and still rises 3.55 µs
+after RANGE (range bench at tt). The SDC cuts the path from RANGE to
+range_meta/D alone. The logic bench moves RANGE at every phase of the clock
+and in 50 ps steps within 1.5 ns of the edge, its model keeps both outcomes
+of a change near an edge, and a structural check on the gate netlist holds
+READY's fan-in clear of RANGE and of every register that samples it. The
+old RTL fails the new bench with 10,725 failed checks.
+
+8. Drawn channel
+================
+
+8.1 Channel drawn at the column pitch
+-------------------------------------
+
+The first drawn core was 301 by 208 µm with its leaves in one row, and 70%
+of it held no device. The channel is now 120 by 385.2 µm (46,218 µm², the
+channel configuration's sign-off run): the OTA (113.5 by 194 µm) over
+fb_net (118 by 89 µm) over the bias receiver (99.5 by 39 µm) form tia_core
+(120 by 332.2 µm, 39,858 µm²), and the trim DAC (103 by 47 µm) sits under
+the core. The floorplan estimate was near 35,000 µm². The empty room left
+is in the OTA's lower tier to the right of the load pair and in fb_net's
+gate row, and the area is printed against 36,000 µm² as a stretch row of
+the channel configuration.
+
+The bias receiver's 82 µm resistor is drawn as three series pieces of
+27.335 µm, which LVS merges into the one resistor of the schematic, and its
+decoupling capacitor sits beside the unit array, so the receiver is 39 µm
+tall in place of 92 µm. The OTA's unit array keeps its 25 units of 80/4 and
+ends each row in a one-finger dummy, which brings it under 120 µm.
+
+IN is labelled on its jog in the gap above fb_net and is not brought to an
+edge of the channel. Taken to the upper edge it would run the height of the
+OTA beside its output and VDD, and the IN coupling row (5 fF) counts every
+net that is no terminal of a device on IN. The detector line is expected to
+drop onto it from the upper metals.
+
+8.2 Wide supply bands beside the leaves
+---------------------------------------
+
+The first cut filled the gaps between the leaves' facing rails with metal1,
+which made bands more than 3 µm wide, and the spacing of 0.28 µm that the
+kit asks beside wide metal1 failed against the OTA's own metal next to its
+rail (met1.3b, Magic and KLayout). The facing rails are now joined by
+straps 1 µm wide every 12 µm.
+
+8.3 VSS strap through fb_net's capacitors
+-----------------------------------------
+
+The VSS strap that joins the bias receiver's rail to the band above fb_net
+was first drawn on metal3 down the right edge, with a via stack landing in
+fb_net's upper rail. LVS of tia_core found both range nodes on VSS: fb_net's
+capacitors reach its right edge on metal3 and metal4, and the landing's
+pads sat on the range nodes' tracks at the right end of the resistor array.
+The strap is now on metal5 and lands in the gap above fb_net.
+
+8.4 Estimated wire loads in the trim DAC schematic
+--------------------------------------------------
+
+Once the trim DAC was drawn, LVS refused its schematic for the three ideal
+capacitors of estimated wire load that cells/leaves.tcl still typed into it.
+They are gone, as are those of cells/tia_channel.spice, because every block
+is now drawn and the channel benches run on the extracted channel.
+
+8.5 Coupling between the range enables
+--------------------------------------
+
+In the first range run on the drawn channel, FHI dipped to 1.607 V for about
+0.5 ns when FLO fell, and the range bench stopped on an edge of FHI that
+did not cross from 10% to 90%. The enables and OUT ran side by side down the
+right channel 1.7 µm apart, with 6.85 fF from FHI to FLO and 6.19 fF from
+FHI to OUT in the extracted channel. VSS shields between the lines bring
+these to 4.51 fF and 3.85 fF, and the dip to 0.180 V below VDD (range
+bench at tt).
+The rest of the coupling is inside fb_net, where the enables run together
+under the capacitors. The range bench now reports such a dip or runt as
+enable_glitch_v instead of taking it for an edge, and a dip of 0.18 V on a
+1.8 V enable is far from the drivers' thresholds.
+
+8.6 Sense taps with wire resistance
+-----------------------------------
+
+The sign-off extracts capacitance only. The channel extracted once with
+wire resistance (``make rc-dc``, parasitics "rc" on tia_channel, about 7
+minutes of Magic) gives at tt a ratio of 9.9967, Z of 200.19 kΩ and
+20.025 kΩ, and full-scale errors of 0.00081% (high range) and 0.00057% (low
+range). The same dc bench on the capacitance-only extraction gives 10.0013,
+199.97 kΩ, 19.994 kΩ, 0.00043% and 0.00058%. Each sense gate now taps its
+range node on a track of its own, so the force current flows through no
+part of the sensed loop. Both transimpedances rise with wire resistance
+(0.11% and 0.16%), because the metal between the resistor units and the IN
+wiring to their summing ends carry the feedback current inside Rf. This run
+does not split the rise between those two.
