@@ -165,6 +165,13 @@ the parts below around the channel.
    * - Full scale
      - 1.0 V above VREF at OUT, 5 µA (high range) and 50 µA (low range)
 
+The benches use a 5 pF detector. A detector of up to 8 pF keeps the
+high-range overshoot within the 10% row at its worst corner: 8.86% with
+8 pF and 10.77% with 9 pF at ss_hot_rclow (``signoff sim signoff/tia.toml
+step --corner ss_hot_rclow --at cdet=8p``, and ``cdet=9p``, extracted
+channel). The supply current figure idd_ua is the VDD current alone and
+leaves out the 10 µA that IBIAS brings in.
+
 The rows are held at the five corners below. Mismatch rows use 30 samples
 of fixed seeds at tt.
 
@@ -286,8 +293,9 @@ range_ctrl is synthesisable SystemVerilog (rtl/range_ctrl.sv) clocked at
 10 MHz. Its outputs are all registered. RANGE passes a two-stage
 synchroniser, and a change of the synchronised request starts the
 make-before-break sequence below. Edges are counted from the one that
-accepts the request, which is the third clock edge after RANGE changes, so
-READY rises about 35.5 clock periods (3.55 µs) after RANGE.
+accepts the request, which is the third rising clock edge after RANGE
+changes, or the fourth when the change falls in the first stage's setup
+window, so READY rises about 35.5 clock periods (3.55 µs) after RANGE.
 
 .. list-table::
    :header-rows: 1
@@ -314,28 +322,38 @@ READY rises about 35.5 clock periods (3.55 µs) after RANGE.
 
 While both force gates are closed the two resistors are in parallel, so OUT
 moves toward its new value only once the old force gate opens. The count
-therefore starts at that opening. READY is decided again at every edge and
-is high only when the sequence is done and the RANGE pin and both
-synchroniser stages all equal the applied range. It therefore falls at the
-first edge after RANGE changes, and a controller that changes RANGE must
-not take READY as valid at that same edge. A change of the request during a
-sequence restarts it at the close step. At least one force gate is closed
-at every edge. RST_N is asynchronous and applies the low range with FLO and
-SLO closed, and READY rises 30 edges after its release.
+therefore starts at that opening. READY is decided from the synchronised
+request and the sequence alone, never from the RANGE pin or the first
+synchroniser stage, whose value may be metastable. It falls at the edge
+that accepts a new request, and no gate moves before the edge after that.
+A sample taken before the fourth rising edge after a RANGE change therefore
+belongs to the old range, and a controller must treat a sample taken
+between that edge and READY rising as belonging to neither range. A change
+of the request during a sequence restarts it at the close step. At least
+one force gate is closed at every edge. RST_N is asynchronous and applies
+the low range with FLO and SLO closed, and READY rises 30 edges after its
+release. The SDC declares a false path from RANGE to the first
+synchroniser stage alone, whose output is sampled a whole period later.
 
 The logic bench (``signoff sim signoff/tia.toml logic``) runs two Icarus
 testbenches on the RTL and again on the Yosys netlist with the kit's
 functional cell models. The self-checking testbench holds every output at
 every edge against a cycle model of the sequence written apart from the
-RTL, and checks four properties on their own: a force gate is closed at
-every edge, READY is high only on the applied range of both the pin and the
-synchroniser, READY rises exactly 30 edges after an opening, and the sense
-gates move only while both force gates are closed. Its 233 cases cover
-every transition, a change back at every step of a sequence, pulses
-shorter than the synchroniser, reset at every step, and a seeded random run
-of 200,000 passes. The reset testbench starts six copies from unknown
-state with RANGE at 0, 1 and unknown during reset and fails on any unknown
-output after reset.
+RTL, and checks properties on their own: a force gate is closed at every
+edge, READY is low once a change is two edges old and never falls before a
+change reaches the second synchroniser stage, READY rises exactly 30 edges
+after an opening, and the sense gates move only while both force gates are
+closed. RANGE moves at every phase of the clock, 1 ns apart, and in 50 ps
+steps through 1.5 ns either side of the edge. For a change near an edge
+the model keeps both legal outcomes, taken at that edge or the next, and
+drops those that the outputs rule out. The cases cover every transition, a
+change back at every step of a sequence, pulses shorter than the
+synchroniser, reset at every step, and a seeded random run that puts half
+of its RANGE moves inside the setup and hold window. On the gate netlist a
+structural check holds READY's fan-in clear of RANGE and of every register
+that samples it. The reset testbench starts six copies from unknown state
+with RANGE at 0, 1 and unknown during reset and fails on any unknown output
+after reset.
 
 In the sign-off run both testbenches pass on the RTL and on the netlist.
 The self-checking testbench makes 1,787,159 checks over its 233 cases with

@@ -31,10 +31,8 @@ proc tia_channel::draw {} {
     global size_of
     variable gap
     variable wire
-    set pitch $tia_core::pitch
-
     lassign $size_of(trim_dac) dac_width dac_height
-    lassign $size_of(tia_core) core_width core_height
+    lassign $size_of(tia_core) width core_height
     set core_y [expr {$dac_height + $gap}]
     set top [expr {$core_y + $core_height}]
 
@@ -51,7 +49,7 @@ proc tia_channel::draw {} {
     set first [tcl::mathfunc::min {*}[dict values $lines]]
     set last [tcl::mathfunc::max {*}[dict values $lines]]
     set ibias_x [expr {$last + 1.0}]
-    if {$ibias_x > $pitch - 1.6} {
+    if {$ibias_x > $width - 1.6} {
         set ibias_x [expr {$first - 1.0}]
     }
     set right [expr {min($first, $ibias_x) - 1.0}]
@@ -67,9 +65,9 @@ proc tia_channel::draw {} {
     # VSS: the DAC's lower rail up the met5 strap on the right edge. VDD: the
     # DAC's upper rail up the met4 strap on the left edge.
 
-    rect metal1 0 0 $pitch 2
-    rect metal1 0 [expr {$dac_height - 2}] $pitch [expr {$dac_height + 1.0}]
-    set strap [expr {$pitch - 1.0}]
+    rect metal1 0 0 $width 2
+    rect metal1 0 [expr {$dac_height - 2}] $width [expr {$dac_height + 1.0}]
+    set strap [expr {$width - 1.0}]
     path metal5 1.6 [list $strap 1.0 $strap [expr {$core_y + 1.0}]]
     via_stack metal1 metal5 $strap 1.0
     set band [expr {$core_y + [lindex $size_of(bias_rx) 1] - 1.0}]
@@ -130,8 +128,8 @@ proc tia_channel::draw {} {
     # ------------------------------------------------------------------------
 
     set ports [list \
-        VDD   metal1 [list 0 [expr {$top - 2}] $pitch $top] \
-        VSS   metal1 [list 0 0 $pitch 2] \
+        VDD   metal1 [list 0 [expr {$top - 2}] $width $top] \
+        VSS   metal1 [list 0 0 $width 2] \
         IBIAS metal2 [tia_channel::foot $ibias_x] \
         VREF  metal3 [tia_channel::foot $vref_x] \
         IN    metal2 [port_at tia_core IN]]
@@ -146,7 +144,7 @@ proc tia_channel::draw {} {
         pin $name $layer {*}$box [incr index]
     }
 
-    cell_size tia_channel $pitch $top
+    cell_size tia_channel $width $top
 }
 
 tia_channel::draw

@@ -50,15 +50,15 @@ proc tia_core::draw {} {
     lassign $size_of(fb_net) fb_width fb_height
     lassign $size_of(tia_ota) ota_width ota_height
 
-    set fb_x  [expr {$pitch - $fb_width}]
+    # A leaf too wide for the pitch widens the core, and the channel
+    # configuration's pitch row fails on it
+    set channel_edge [expr {[dict get $line_x TRIM_A] + $wire / 2.0 + 0.3}]
+    set fb_x  [expr {max($channel_edge, $pitch - $fb_width)}]
+    set width [expr {max($pitch, $fb_x + $fb_width, $left + $ota_width + 2.0)}]
     set fb_y  [expr {$bias_height + $gap_vdd}]
     set gap_y [expr {$fb_y + $fb_height}]
     set ota_y [expr {$gap_y + $gap_vss}]
     set top   [expr {$ota_y + $ota_height}]
-    set channel_edge [expr {[dict get $line_x TRIM_A] + $wire / 2.0 + 0.3}]
-    if {$fb_x < $channel_edge || $left + $ota_width > $pitch - 2.0} {
-        error "leaves too wide for the $pitch um pitch and the left channel"
-    }
 
     cell_begin tia_core
     place bias_rx $left 0 1
@@ -75,20 +75,20 @@ proc tia_core::draw {} {
     # The rails facing each other across a gap are joined by narrow straps,
     # not filled, so that no met1 wider than 3 um lies beside a leaf's own
     # metal.
-    rect metal1 0 0 $pitch 2
-    rect metal1 0 [expr {$top - 2}] $pitch $top
+    rect metal1 0 0 $width 2
+    rect metal1 0 [expr {$top - 2}] $width $top
     foreach {y1 y2} [list [expr {$gap_y - 2}] $gap_y $ota_y [expr {$ota_y + 2}] \
                          [expr {$bias_height - 2}] $bias_height $fb_y [expr {$fb_y + 2}]] {
-        rect metal1 0 $y1 $pitch $y2
+        rect metal1 0 $y1 $width $y2
     }
-    for {set x 4.0} {$x < $pitch} {set x [expr {$x + 12.0}]} {
+    for {set x 4.0} {$x < $width} {set x [expr {$x + 12.0}]} {
         rect metal1 $x $gap_y [expr {$x + 1.0}] $ota_y
         rect metal1 $x $bias_height [expr {$x + 1.0}] $fb_y
     }
 
     # The VSS strap is on met5, because fb_net's capacitors reach its right
     # edge on met3 and met4, and it lands in the gap above fb_net
-    set strap [expr {$pitch - 1.0}]
+    set strap [expr {$width - 1.0}]
     set landing [expr {$gap_y + 3.5}]
     rect metal1 [expr {$strap - 0.5}] $gap_y [expr {$strap + 0.5}] $ota_y
     path metal5 1.6 [list $strap 1.0 $strap $landing]
@@ -167,8 +167,8 @@ proc tia_core::draw {} {
 
     set index 0
     foreach {name layer shape} [list \
-        VDD    metal1 [list 0 [expr {$top - 2}] $pitch $top] \
-        VSS    metal1 [list 0 0 $pitch 2] \
+        VDD    metal1 [list 0 [expr {$top - 2}] $width $top] \
+        VSS    metal1 [list 0 0 $width 2] \
         IBIAS  metal2 [port_at bias_rx IBIAS] \
         VREF   metal3 {} \
         IN     metal2 $in_box \
@@ -188,7 +188,7 @@ proc tia_core::draw {} {
         pin $name $layer {*}$shape $index
     }
 
-    cell_size tia_core $pitch $top
+    cell_size tia_core $width $top
 }
 
 tia_core::draw
