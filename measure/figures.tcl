@@ -2,6 +2,8 @@
 # figures.tcl : bench figures from the tables the decks write
 # ----------------------------------------------------------------------------
 
+source [file join [file dirname [file normalize [info script]]] complex.tcl]
+
 namespace eval figures {
     variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 
@@ -42,7 +44,8 @@ namespace eval figures {
 # a dict from each of NAMES to its values and "scale" to the first column.
 # Names in COMPLEX take two columns and give {real imaginary} pairs. A table
 # older than the file AFTER is left over from an earlier run and refused.
-proc figures::read_table {path names {complex {}} {after {}}} {
+# With SCALE given, the first column must carry that name and rise.
+proc figures::read_table {path names {complex {}} {after {}} {scale {}}} {
     variable number_pattern
     if {![file readable $path]} {
         error "cannot read $path"
@@ -62,9 +65,9 @@ proc figures::read_table {path names {complex {}} {after {}}} {
             lappend expected $name
         }
     }
-    set header [lrange [regexp -all -inline {\S+} [lindex $lines 0]] 1 end]
-    if {$header ne $expected} {
-        error "$path: columns are \"$header\", not \"$expected\""
+    set header [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[lrange $header 1 end] ne $expected || ($scale ne "" && [lindex $header 0] ne $scale)} {
+        error "$path: header is \"$header\", not \"[concat [expr {$scale eq "" ? "(scale)" : $scale}] $expected]\""
     }
     if {[llength $lines] < 2} {
         error "$path holds no rows"
@@ -75,6 +78,7 @@ proc figures::read_table {path names {complex {}} {after {}}} {
         dict set table $name {}
     }
     set count [expr {[llength $expected] + 1}]
+    set previous {}
     foreach line [lrange $lines 1 end] {
         set words [regexp -all -inline {\S+} $line]
         if {[llength $words] != $count} {
@@ -85,7 +89,12 @@ proc figures::read_table {path names {complex {}} {after {}}} {
                 error "$path: not a number: $word"
             }
         }
-        dict lappend table scale [expr {double([lindex $words 0])}]
+        set point [expr {double([lindex $words 0])}]
+        if {$scale ne "" && $previous ne "" && $point <= $previous} {
+            error "$path: $scale does not rise at [lindex $words 0]"
+        }
+        set previous $point
+        dict lappend table scale $point
         set index 1
         foreach name $names {
             if {$name in $complex} {
@@ -97,6 +106,9 @@ proc figures::read_table {path names {complex {}} {after {}}} {
                 incr index
             }
         }
+    }
+    if {$scale ne "" && [llength [dict get $table scale]] < 2} {
+        error "$path: fewer than two points"
     }
     return $table
 }
@@ -211,26 +223,6 @@ proc figures::worst {values sense} {
 # Complex responses
 # ============================================================================
 
-proc figures::multiply {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
-}
-
-proc figures::divide {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    set norm [expr {$br * $br + $bi * $bi}]
-    if {$norm == 0} {
-        error "division by a zero response"
-    }
-    return [list [expr {($ar * $br + $ai * $bi) / $norm}] [expr {($ai * $br - $ar * $bi) / $norm}]]
-}
-
-proc figures::add {a b} {
-    return [list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]]
-}
-
 proc figures::decibels {responses} {
     set result {}
     foreach value $responses {
@@ -314,11 +306,11 @@ proc figures::step {directory {after {}}} {
 proc figures::loop_gain {a b current} {
     set result {}
     foreach va $a vb $b ic $current {
-        set tv [figures::divide [list [expr {-[lindex $va 0]}] [expr {-[lindex $va 1]}]] $vb]
-        set ti [figures::divide $ic [list [expr {1 - [lindex $ic 0]}] [expr {-[lindex $ic 1]}]]]
-        set numerator [figures::add [figures::multiply $tv $ti] {-1 0}]
-        set denominator [figures::add [figures::add $tv $ti] {2 0}]
-        lappend result [figures::divide $numerator $denominator]
+        set tv [complex::div [list [expr {-[lindex $va 0]}] [expr {-[lindex $va 1]}]] $vb]
+        set ti [complex::div $ic [list [expr {1 - [lindex $ic 0]}] [expr {-[lindex $ic 1]}]]]
+        set numerator [complex::add [complex::mul $tv $ti] {-1 0}]
+        set denominator [complex::add [complex::add $tv $ti] {2 0}]
+        lappend result [complex::div $numerator $denominator]
     }
     return $result
 }

@@ -50,32 +50,10 @@ namespace eval fit {
 # Complex numbers as {real imaginary}
 # ============================================================================
 
-proc fit::add {a b} {
-    return [list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]]
-}
-
-proc fit::sub {a b} {
-    return [list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}]]
-}
-
-proc fit::mul {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
-}
-
-proc fit::div {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    set size [expr {$br * $br + $bi * $bi}]
-    if {$size == 0} {
-        error "division by a zero response"
-    }
-    return [list [expr {($ar * $br + $ai * $bi) / $size}] [expr {($ai * $br - $ar * $bi) / $size}]]
-}
-
-proc fit::magnitude {a} {
-    return [expr {hypot([lindex $a 0], [lindex $a 1])}]
+source [file join [file dirname [file normalize [info script]]] complex.tcl]
+source [file join [file dirname [file normalize [info script]]] figures.tcl]
+namespace eval fit {
+    namespace import ::complex::*
 }
 
 proc fit::phase {a} {
@@ -89,59 +67,10 @@ proc fit::phase {a} {
 # Table of a run written with wr_singlescale and wr_vecnames: a dict with
 # the SCALE and each of NAMES, complex when COMPLEX is 1
 proc fit::read_table {path names complex {scale frequency}} {
-    variable number_pattern
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-
-    set columns [expr {$complex ? 2 : 1}]
-    set expected [list $scale]
-    foreach name $names {
-        lappend expected {*}[lrepeat $columns $name]
-    }
-    set header [regexp -all -inline {\S+} [lindex $lines 0]]
-    if {$header ne $expected} {
-        error "$path: header is \"$header\", not \"$expected\""
-    }
-
-    set table [dict create $scale {}]
-    foreach name $names {
-        dict set table $name {}
-    }
-    set count [llength $expected]
-    set previous -1
-    foreach line [lrange $lines 1 end] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != $count} {
-            error "$path: [llength $words] columns, not $count, in \"$line\""
-        }
-        foreach word $words {
-            if {![regexp $number_pattern $word]} {
-                error "$path: not a number: $word"
-            }
-        }
-        set point [lindex $words 0]
-        if {$point <= $previous} {
-            error "$path: $scale does not rise at $point"
-        }
-        set previous $point
-        dict lappend table $scale [expr {double($point)}]
-        set index 1
-        foreach name $names {
-            if {$complex} {
-                dict lappend table $name [list [expr {double([lindex $words $index])}] \
-                    [expr {double([lindex $words [expr {$index + 1}]])}]]
-            } else {
-                dict lappend table $name [expr {double([lindex $words $index])}]
-            }
-            incr index $columns
-        }
-    }
-    if {[llength [dict get $table $scale]] < 2} {
-        error "$path: fewer than two points"
+    set table [figures::read_table $path $names [expr {$complex ? $names : {}}] {} $scale]
+    if {$scale ne "scale"} {
+        dict set table $scale [dict get $table scale]
+        dict unset table scale
     }
     return $table
 }

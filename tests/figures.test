@@ -159,7 +159,7 @@ test table-header {columns under other names fail} -setup {
     write_text [file join $directory step.dat] " time output_l output_h\n 0 1 1\n"
 } -body {
     figures::step $directory
-} -returnCodes error -match glob -result {*columns are "output_l output_h"*}
+} -returnCodes error -match glob -result {*header is "* output_l output_h"*}
 
 test table-stale {a table older than the deck is left from another run} -setup {
     set directory [makeDirectory stale]
@@ -320,7 +320,7 @@ test ac-no-corner {a level that never falls 3 dB fails the bench} -body {
 # ============================================================================
 
 proc psrr_db {k fc m f} {
-    set h [figures::divide [list $k 0] [list 1 [expr {$f / $fc}]]]
+    set h [complex::div [list $k 0] [list 1 [expr {$f / $fc}]]]
     lassign $h re im
     return [expr {20 * log10(hypot($re - $m, $im))}]
 }
