@@ -17,8 +17,12 @@ namespace eval loop {
     variable net  xcore_ota_out
 }
 
-# A force gate: a transistor on the net whose other side is no supply
+# A force gate: a transistor on the net whose other side is no supply, or
+# in a schematic the feedback network's instance
 proc loop::on_far {kind nodes position model} {
+    if {$kind eq "x" && $model eq "fb_net"} {
+        return 1
+    }
     if {$kind ni {x m} || ![string match *fet* $model]} {
         return 0
     }
@@ -29,11 +33,27 @@ proc loop::on_far {kind nodes position model} {
     return [expr {$other ni {vdd vss}}]
 }
 
-proc loop::main {root} {
+# The channel with its OTA_OUT net split, as tia_channel_probed with the
+# two sides as its last ports. In the extracted channel the net is flat; in
+# the schematic it lies inside tia_core, between the OTA and fb_net.
+proc loop::probed {text} {
     variable cell
     variable net
+    set body [netlist::subcircuit $text $cell]
+    set cores [lsearch -all -index 1 [lmap device [dict get $body devices] \
+        {list name [dict get $device model]}] tia_core]
+    if {[llength $cores] == 0} {
+        return [netlist::split_net $text $cell ${cell}_probed $net ${net}_far loop::on_far]
+    }
+    set core [netlist::split_net $text tia_core tia_core_probed ota_out ota_out_far loop::on_far]
+    set channel [netlist::extend_instance $text $cell ${cell}_probed tia_core tia_core_probed \
+        [list $net ${net}_far]]
+    return "$core\n$channel"
+}
+
+proc loop::main {root} {
     set text [netlist::read_file [deck::environment SIGNOFF_NETLIST]]
-    set probed [netlist::split_net $text $cell ${cell}_probed $net ${net}_far loop::on_far]
+    set probed [loop::probed $text]
     set fixture [file normalize [file join $root benches fixture.spice]]
     deck::run loop "loop gain" "$probed\n.include \"$fixture\"" \
         [deck::body [file join $root benches loop.sp] {}] loop_points

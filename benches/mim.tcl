@@ -34,8 +34,7 @@ proc mim::main {root} {
         [deck::body [file join $root benches step.sp] [list ".include benches/fixture.spice" ""]] \
         step_points $cells
     set step [figures::step $directory [file join $directory step.sp]]
-    set probed [netlist::split_net $text $loop::cell ${loop::cell}_probed \
-        $loop::net ${loop::net}_far loop::on_far]
+    set probed [loop::probed $text]
     deck::run loop "loop without plate wiring" "$probed\n$include" \
         [deck::body [file join $root benches loop.sp] {}] loop_points $cells
     set loop [figures::loop $directory [file join $directory loop.sp]]

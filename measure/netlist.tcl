@@ -356,3 +356,53 @@ proc netlist::drop_plate_wiring {text name} {
     }
     return [list [join $result \n] $dropped]
 }
+
+# Copy of subcircuit NAME as NEW_NAME in which the instance of MODEL takes
+# NEW_MODEL and the extra NETS after its nodes, which become ports too
+proc netlist::extend_instance {text name new_name model new_model nets} {
+    set name [string tolower $name]
+    set inside 0
+    set found 0
+    set extended 0
+    set result {}
+    foreach line [netlist::lines $text] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {!$inside} {
+            if {$first eq ".subckt" && [string tolower [lindex $words 1]] eq $name} {
+                set inside 1
+                set found 1
+                lappend result [join [list .subckt $new_name {*}[lrange $words 2 end] {*}$nets]]
+            }
+            continue
+        }
+        if {$first eq ".ends"} {
+            lappend result ".ends $new_name"
+            set inside 0
+            break
+        }
+        set positional 0
+        foreach word $words {
+            if {[string first = $word] >= 0} {
+                break
+            }
+            incr positional
+        }
+        if {[string index $first 0] eq "x" \
+                && [string tolower [lindex $words $positional-1]] eq [string tolower $model]} {
+            set words [lreplace $words $positional-1 $positional-1 {*}$nets $new_model]
+            incr extended
+        }
+        lappend result [join $words]
+    }
+    if {!$found} {
+        error "no subcircuit $name"
+    }
+    if {$inside} {
+        error "subcircuit $name has no .ends"
+    }
+    if {$extended != 1} {
+        error "$name holds $extended instances of $model, not one"
+    }
+    return [join $result \n]
+}

@@ -180,6 +180,20 @@ test split-nothing-moved {a net with no force gate on it is an error} -body {
     netlist::split_net [read_case probe_split.spice] tia_channel probed xcore_xota_zero far loop::on_far
 } -returnCodes error -match glob -result {splitting xcore_xota_zero of tia_channel left 1 devices on it and moved 0}
 
+test split-schematic {in the schematic the core is split between the OTA and fb_net} -body {
+    set lines [split [loop::probed [read_case probe_schematic.spice]] \n]
+    list [lsearch -inline -glob $lines {xota *}] [lsearch -inline -glob $lines {xfb *}] \
+        [lsearch -inline -glob $lines {xcore *}] [lsearch -inline -glob $lines {.subckt tia_channel_probed *}]
+} -result {{xota VDD VSS VREF IN ota_out ib_ota TRIM_A TRIM_B tia_ota} {xfb VDD VSS IN ota_out_far OUT FHI FLO SHI SLO fb_net} {xcore VDD VSS IBIAS VREF IN OUT FHI FLO SHI SLO ib_dac trim_a trim_b xcore_ota_out xcore_ota_out_far tia_core_probed} {.subckt tia_channel_probed VDD VSS IBIAS VREF IN OUT FHI FLO SHI SLO TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 xcore_ota_out xcore_ota_out_far}}
+
+test split-extracted {the extracted channel is split in place} -body {
+    lindex [split [loop::probed [read_case probe_split.spice]] \n] 0
+} -result {.subckt tia_channel_probed VDD VSS IN OUT xcore_ota_out xcore_ota_out_far}
+
+test extend-two-instances {an instance that is not unique is an error} -body {
+    netlist::extend_instance ".subckt top A\nx1 A m\nx2 A m\n.ends" top top2 m m2 {B}
+} -returnCodes error -result {top holds 2 instances of m, not one}
+
 test split-no-subcircuit {a missing subcircuit is an error} -body {
     netlist::split_net [read_case probe_split.spice] tia_core probed xcore_ota_out far loop::on_far
 } -returnCodes error -result {no subcircuit tia_core}
