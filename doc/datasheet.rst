@@ -579,10 +579,10 @@ their drivers; the bias receiver (99.5 by 39 µm); and the trim DAC (103 by
 stays a cell of its own. Neighbouring leaves share their facing supply
 rails. A routing channel at the left edge carries IB up and VREF, TRIM_A
 and TRIM_B down, and one at the right edge carries OUT, the range enables
-and IBIAS down to the lower edge, with VSS shields between them. The
-supply and digital pins are on the lower edge. IN is labelled on its jog
-between the OTA and fb_net, for a detector line that drops onto it from the
-upper metals.
+and IBIAS down to the lower edge, with VSS shields between them. IN runs
+from the gap between the OTA and fb_net up the right edge, between two VSS
+shields, to the upper edge, which faces the detectors. The bias, VREF,
+OUT, range enable and trim pins are on the lower edge.
 
 The input pair is a common-centroid cross-quad with dummies in its own
 n-well inside a guard ring. The resistor units are parallel strips in one
@@ -595,7 +595,7 @@ fingers, placed point-symmetric about its centre row with dummy rows and
 row-end dummies.
 
 The capacitance from IN to nets other than the terminals of its own devices
-is 3.28 fF, and the extracted wiring of the channel holds 4,175 fF in all
+is 3.69 fF, and the extracted wiring of the channel holds 4,175 fF in all
 (coupling bench and channel configuration, sign-off runs). A region of 116
 by 131 µm over the OTA's PMOS array holds no metal3, metal4, metal5 or MIM,
 for the VREF filter capacitor of the column. ``signoff run

@@ -333,11 +333,14 @@ decoupling capacitor sits beside the unit array, so the receiver is 39 µm
 tall in place of 92 µm. The OTA's unit array keeps its 25 units of 80/4 and
 ends each row in a one-finger dummy, which brings it under 120 µm.
 
-IN is labelled on its jog in the gap above fb_net and is not brought to an
-edge of the channel. Taken to the upper edge it would run the height of the
-OTA beside its output and VDD, and the IN coupling row (5 fF) counts every
-net that is no terminal of a device on IN. The detector line is expected to
-drop onto it from the upper metals.
+IN leaves the gap above fb_net and runs up the right edge of the OTA to the
+channel's upper edge, the detector edge, between two VSS shields on metal2
+that a metal3 jumper joins at the top. The IN coupling row (5 fF) counts
+every net that is no terminal of a device on IN, and VSS is one, as the
+body of the resistor units, so the shields keep the OTA's nets off IN
+without counting against the row. The coupling rose from 3.28 fF to 3.69 fF
+with the route (coupling bench), most of it to VREF across the input pair
+(2.03 fF) and to VDD where IN crosses the upper rail (0.52 fF).
 
 8.2 Wide supply bands beside the leaves
 ---------------------------------------

@@ -132,14 +132,26 @@ proc tia_core::draw {} {
     path metal2 0.6 [list [expr {($x1 + $x2) / 2.0}] $y1 [expr {($x1 + $x2) / 2.0}] $y \
         [expr {($u1 + $u2) / 2.0}] $y [expr {($u1 + $u2) / 2.0}] $v2]
 
-    # IN from the OTA's right edge down to fb_net, labelled on its jog
+    # IN from the OTA's right edge down to fb_net, and up to the detector
+    # edge between two VSS shields. VSS is the resistors' body, so the
+    # shields add to IN's own capacitance and not to its coupling.
     lassign [centre_of [port_at tia_ota INN]] x1 y1
     lassign [port_at fb_net IN] u1 v1 u2 v2
     set x [expr {$left + $ota_width + 1.5}]
     set y [expr {$gap_y + 2.0}]
     set u [expr {($u1 + $u2) / 2.0}]
     path metal2 $wire [list $x1 $y1 $x $y1 $x $y $u $y $u $v2]
-    set in_box [list [expr {$u + 1.0}] [expr {$y - $wire / 2.0}] [expr {$u + 2.0}] [expr {$y + $wire / 2.0}]]
+    path metal2 $wire [list $x $y1 $x [expr {$top - $wire / 2.0}]]
+    set in_box [list [expr {$x - $wire / 2.0}] [expr {$top - 1.0}] [expr {$x + $wire / 2.0}] $top]
+
+    set shield_top [expr {$top - 3.5}]
+    set inner [expr {$x - 1.0}]
+    set outer $strap
+    path metal2 $wire [list $inner [expr {$y1 + 1.0}] $inner $shield_top]
+    path metal2 $wire [list $outer [expr {$gap_y + 3.5}] $outer $shield_top]
+    path metal3 $wire [list $inner $shield_top $outer $shield_top]
+    via_stack metal2 metal3 $inner $shield_top
+    via_stack metal2 metal3 $outer $shield_top
 
     # ------------------------------------------------------------------------
     # fb_net's lower ports down the right channel
