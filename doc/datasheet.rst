@@ -264,11 +264,12 @@ overshoot (2.95% at ff, 85 C, 1.62 V, high passives), the full-scale error
 rejection at ss, -40 C, high passives (-31.6 dB).
 
 The model and range benches were run at the same four crossings
-(``tclsh measure/crossings.tcl range model``). The worst bandwidth error of
-the model there is 1.83% (low range, ff, 85 C, 1.62 V, low passives), and
-the worst OUT error when READY rises is 0.067% of full scale (ff, -40 C,
-1.98 V, low passives). OUT is within 1% of full scale at most 0.54 µs after
-the opening (ss, -40 C, 1.62 V, high passives), against the 3 µs count.
+(``tclsh measure/crossings.tcl range`` for the range bench). The worst
+bandwidth error of the model there is 2.03% (low range, ff, 85 C, 1.62 V,
+low passives), and the worst OUT error when READY rises is 0.066% of full
+scale (ff, -40 C, 1.98 V, low passives). OUT is within 1% of full scale at
+most 0.55 µs after the opening (ss, -40 C, 1.62 V, high passives), against
+the 3 µs count.
 
 5. Offset and trim
 ==================
