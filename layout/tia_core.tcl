@@ -132,26 +132,30 @@ proc tia_core::draw {} {
     path metal2 0.6 [list [expr {($x1 + $x2) / 2.0}] $y1 [expr {($x1 + $x2) / 2.0}] $y \
         [expr {($u1 + $u2) / 2.0}] $y [expr {($u1 + $u2) / 2.0}] $v2]
 
-    # IN from the OTA's right edge down to fb_net, and up to the detector
-    # edge between two VSS shields. VSS is the resistors' body, so the
-    # shields add to IN's own capacitance and not to its coupling.
+    # IN from the detector edge down the right edge, between two VSS
+    # shields, to fb_net. VSS is the resistors' body, so the shields add to
+    # IN's own capacitance and not to its coupling. The OTA's input joins
+    # it on met3 just above fb_net's IN port, so that the photocurrent's
+    # path holds no wire between that joint and the OTA.
     lassign [centre_of [port_at tia_ota INN]] x1 y1
     lassign [port_at fb_net IN] u1 v1 u2 v2
     set x [expr {$left + $ota_width + 1.5}]
     set y [expr {$gap_y + 2.0}]
     set u [expr {($u1 + $u2) / 2.0}]
-    path metal2 $wire [list $x1 $y1 $x $y1 $x $y $u $y $u $v2]
-    path metal2 $wire [list $x $y1 $x [expr {$top - $wire / 2.0}]]
+    path metal2 $wire [list $x [expr {$top - $wire / 2.0}] $x $y $u $y $u $v2]
     set in_box [list [expr {$x - $wire / 2.0}] [expr {$top - 1.0}] [expr {$x + $wire / 2.0}] $top]
+    via_stack metal2 metal3 $x1 $y1
+    path metal3 $wire [list $x1 $y1 $x $y1 $x $y $u $y]
+    via_stack metal2 metal3 $u $y
 
     set shield_top [expr {$top - 3.5}]
     set inner [expr {$x - 1.0}]
     set outer $strap
     path metal2 $wire [list $inner [expr {$y1 + 1.0}] $inner $shield_top]
     path metal2 $wire [list $outer [expr {$gap_y + 3.5}] $outer $shield_top]
-    path metal3 $wire [list $inner $shield_top $outer $shield_top]
-    via_stack metal2 metal3 $inner $shield_top
-    via_stack metal2 metal3 $outer $shield_top
+    path metal1 $wire [list $inner $shield_top $outer $shield_top]
+    via_stack metal1 metal2 $inner $shield_top
+    via_stack metal1 metal2 $outer $shield_top
 
     # ------------------------------------------------------------------------
     # fb_net's lower ports down the right channel
