@@ -388,13 +388,26 @@ enable_glitch_v instead of taking it for an edge, and a dip of 0.18 V on a
 -----------------------------------
 
 The sign-off extracts capacitance only. The channel extracted once with
-wire resistance (``make rc-dc``, parasitics "rc" on tia_channel, about 7
-minutes of Magic) gives at tt a ratio of 9.9967, Z of 200.19 kΩ and
-20.025 kΩ, and full-scale errors of 0.00081% (high range) and 0.00057% (low
-range). The same dc bench on the capacitance-only extraction gives 10.0013,
-199.97 kΩ, 19.994 kΩ, 0.00043% and 0.00058%. Each sense gate now taps its
-range node on a track of its own, so the force current flows through no
-part of the sensed loop. Both transimpedances rise with wire resistance
-(0.11% and 0.16%), because the metal between the resistor units and the IN
-wiring to their summing ends carry the feedback current inside Rf. This run
-does not split the rise between those two.
+wire resistance (``make rc-dc``, parasitics "rc" on tia_channel, 7 to 12
+minutes of Magic) gives at tt a ratio of 9.997, Z of 200.19 kΩ and
+20.025 kΩ, and full-scale errors of 0.00050% (high range) and 0.00047% (low
+range). The same dc bench on the capacitance-only extraction gives 10.001,
+199.96 kΩ, 19.994 kΩ, 0.00043% and 0.00057% (``signoff sim
+signoff/tia.toml dc --corner tt``). Each sense gate taps its range node on
+a track of its own, so the force current flows through no part of the
+sensed loop. Both transimpedances rise with wire resistance (0.11% and
+0.16%), because the metal between the resistor units and the IN wiring
+inside fb_net carry the feedback current inside Rf. This run does not
+split the rise between those two.
+
+8.7 Photocurrent through the OTA's input tap
+--------------------------------------------
+
+When IN was first taken to the detector edge, the route ran from the
+OTA's INN pin both up to the edge and down to fb_net, so the photocurrent
+passed through about 66 µm of metal2 between the OTA's input and the
+resistors. The channel extracted with wire resistance then gave a low-range
+Z of 20.049 kΩ and a ratio of 9.9863, against 20.025 kΩ and 9.9967 before
+the route was added. The OTA's input now joins IN on a metal3 track of its
+own just above fb_net's IN port, and the figures of 8.6 come from that
+layout.
