@@ -254,22 +254,19 @@ The drawn core alone is held to the ratio row in the core configuration
 
 The block and channel benches were also run once on the drawn channel at
 four crossings beyond the locked corners (``tclsh measure/crossings.tcl``
-with every bench but range, on the extracted netlists): ff at 85 C and
-1.62 V with high and with low passives, ff at -40 C and 1.98 V with low
-passives, and ss at -40 C and 1.62 V with high passives. No row is missed
-there. The cases worse than the five corners are the OTA gain with OUT at
-1.40 V (60.24 dB at ff, 85 C, 1.62 V, low passives), the high-range
-overshoot (2.95% at ff, 85 C, 1.62 V, high passives), the full-scale error
-(0.031% there, with OUT at 1.47 V on a 1.62 V supply) and the supply
-rejection at ss, -40 C, high passives (-31.6 dB).
-
-The model and range benches were run at the same four crossings
-(``tclsh measure/crossings.tcl range`` for the range bench). The worst
-bandwidth error of the model there is 2.03% (low range, ff, 85 C, 1.62 V,
-low passives), and the worst OUT error when READY rises is 0.066% of full
-scale (ff, -40 C, 1.98 V, low passives). OUT is within 1% of full scale at
-most 0.55 µs after the opening (ss, -40 C, 1.62 V, high passives), against
-the 3 µs count.
+with every bench, on the extracted netlists): ff at 85 C and 1.62 V with
+high and with low passives, ff at -40 C and 1.98 V with low passives, and
+ss at -40 C and 1.62 V with high passives. No row is missed there. The
+cases worse than the five corners are the OTA gain with OUT at 1.40 V
+(60.24 dB at ff, 85 C, 1.62 V, low passives), the high-range overshoot
+(2.99% at ff, 85 C, 1.62 V, high passives), the full-scale error (0.031%
+there, with OUT at 1.47 V on a 1.62 V supply) and the supply rejection at
+ss, -40 C, high passives (-31.4 dB). At the crossings the worst bandwidth
+error of the model is 2.11% (low range, ff, 85 C, 1.62 V, low passives),
+the worst OUT error when READY rises is 0.064% of full scale (ff, -40 C,
+1.98 V, low passives), and OUT is within 1% of full scale at most 0.55 µs
+after the opening (ss, -40 C, 1.62 V, high passives), against the 3 µs
+count.
 
 5. Offset and trim
 ==================
@@ -279,10 +276,16 @@ nodes. One step moves the input by 0.33 mV at tt, and the range is about
 ±5.3 mV. The steering has no zero code, so code 16, the power-on default,
 adds half a step. The trim bench finds the best code of each sample at
 27 C in the high range at zero input, and then reads the offset at that code
-at -40 C and 85 C.
+at -40 C and 85 C. It also prints the mean step between neighbouring codes,
+0.331 to 0.336 mV over the corners against the 0.22 to 0.5 mV of the
+trim_step row, and the margin by which the end codes bracket zero offset,
+at least 3.86 mV in each of the 30 samples against the 1 mV of the
+trim_range_mismatch row (sign-off run). The DAC's units and diode are
+drawn as one common-centroid array, and its smallest step over the 30
+samples is 0.764 LSB on the extracted DAC.
 
 The offsets of the 30 samples before and after trim are given below, from
-the trim bench in the sign-off run on the extracted core. The offset at
+the trim bench in the sign-off run on the extracted channel. The offset at
 code 16 is signed, and its sigma is taken over the signed values. The
 offsets at the best code are magnitudes.
 
@@ -415,7 +418,7 @@ sampling capacitor and closes its sampling transmission gate (kit devices,
 NMOS 4/0.15 and PMOS 8/0.15) 5 ns later. It prints the last time at which the sampled
 voltage is more than 0.5 LSB of 10 bits (0.49 mV) from OUT's level before
 the sample. Full scale gives the largest charge step. The table comes from
-a run of the track bench at the five corners on the extracted core.
+a run of the track bench at the five corners on the extracted channel.
 
 .. include:: results_track.rst
 
@@ -596,7 +599,7 @@ fingers, placed point-symmetric about its centre row with dummy rows and
 row-end dummies.
 
 The capacitance from IN to nets other than the terminals of its own devices
-is 3.69 fF, and the extracted wiring of the channel holds 4,175 fF in all
+is 3.69 fF, and the extracted wiring of the channel holds 4,227 fF in all
 (coupling bench and channel configuration, sign-off runs). A region of 116
 by 131 µm over the OTA's PMOS array holds no metal3, metal4, metal5 or MIM,
 for the VREF filter capacitor of the column. ``signoff run
@@ -611,7 +614,7 @@ Magic and KLayout and to an LVS match.
 ==========
 
 The curves below are drawn by ``make plots`` from the wave bench at tt on
-the extracted core.
+the extracted channel.
 
 .. image:: plots/step_tt.png
 
