@@ -74,6 +74,17 @@ proc datasheet::bench_figure {directory bench log figure} {
     return $values
 }
 
+# The runs of a bench's figures that are mismatch samples
+proc datasheet::samples {values} {
+    set found [dict create]
+    dict for {run value} $values {
+        if {[regexp {_sample_\d+$} $run]} {
+            dict set found $run $value
+        }
+    }
+    return $found
+}
+
 # Largest or smallest value of a dict, with its key
 proc datasheet::worst {values sense} {
     set best_key ""
@@ -212,10 +223,11 @@ proc datasheet::main {extracted schematic core track} {
         track_low_ns  "Low range (ns)"  %.0f
     }]
 
-    # Offset before and after trim over the mismatch samples
-    set raw [datasheet::bench_figure $extracted trim command.log offset_raw_mv]
-    set trimmed [datasheet::bench_figure $extracted trim command.log offset_trimmed_mv]
-    set temp [datasheet::bench_figure $extracted trim command.log offset_temp_mv]
+    # Offset before and after trim over the mismatch samples; the trim
+    # bench also runs at each corner for the step row
+    set raw [datasheet::samples [datasheet::bench_figure $extracted trim command.log offset_raw_mv]]
+    set trimmed [datasheet::samples [datasheet::bench_figure $extracted trim command.log offset_trimmed_mv]]
+    set temp [datasheet::samples [datasheet::bench_figure $extracted trim command.log offset_temp_mv]]
     set magnitudes {}
     dict for {run value} $raw {
         dict set magnitudes $run [expr {abs($value)}]
@@ -309,7 +321,7 @@ proc datasheet::offset_plot {raw trimmed temp} {
     exec gnuplot << "
 set terminal pngcairo size 640,400 font ',10'
 set output 'doc/plots/offset_trim.png'
-set title 'Input-referred offset of 30 mismatch samples, extracted core, tt'
+set title 'Input-referred offset of 30 mismatch samples, extracted channel, tt'
 set xlabel 'sample'
 set ylabel 'offset (mV)'
 set grid

@@ -54,7 +54,7 @@ plot ac_tt.png "Transimpedance, tt, 1.8 V, 27 C" \
 set psrr [file join $data wave_psrr.dat]
 plot psrr_tt.png "Supply to OUT at zero input, tt, 1.8 V, 27 C" \
     "frequency (Hz)" "|OUT/VDD| (dB)" \
-    "set logscale x\nset format x '10^{%L}'\nset key top left\nset xrange [1e3:1e7]" \
+    "set logscale x\nset format x '10^{%L}'\nset key top left\nset xrange \[1e3:1e7\]" \
     "'$psrr' using 1:2 skip 1 with lines lw 2 title 'high range', \\
      '' using 1:3 skip 1 with lines lw 2 title 'low range'"
 
@@ -64,7 +64,7 @@ plot psrr_tt.png "Supply to OUT at zero input, tt, 1.8 V, 27 C" \
 set noise [file join $data wave_noise.dat]
 plot noise_tt.png "Input current noise from .noise, tt, 1.8 V, 27 C" \
     "frequency (Hz)" "input noise (pA/rtHz)" \
-    "set logscale xy\nset format x '10^{%L}'\nset key top right\nset xrange [1e3:1e7]" \
+    "set logscale xy\nset format x '10^{%L}'\nset key top right\nset xrange \[1e3:1e7\]" \
     "'$noise' using 1:2 skip 1 with lines lw 2 title 'high range', \\
      '' using 1:3 skip 1 with lines lw 2 title 'low range'"
 

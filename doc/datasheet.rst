@@ -422,7 +422,7 @@ a run of the track bench at the five corners on the extracted channel.
 
 .. include:: results_track.rst
 
-The longest track time is 545 ns in the high range and 290 ns in the low
+The longest track time is 548 ns in the high range and 291 ns in the low
 range, both at ss_hot_rchigh (``make track-results``, which runs
 ``signoff sim signoff/tia.toml track`` at the five corners, because a
 sign-off run leaves out a bench with no row). A sampled load therefore
@@ -480,8 +480,11 @@ The model bench (benches/model.tcl) fits the parameters at each corner from
 block runs on the extracted leaves: the OTA open loop with its own bias_rx
 and trim_dac at code 16 (gm1, ro1, c1, fmirror, cc, rz, gm2, ro2, c2, the
 swing limits, en and its corner, itrim), and fb_net in each range (rf, cf,
-rforce, rsense and the capacitance at IN). The detector and ADC loads and
-the wire loads come from the bench fixture and tia_channel.spice. It then
+rforce, rsense and the capacitance at IN). The OTA block run carries the
+drawn channel's wiring on both trim nodes, taken from the extracted channel
+less what the OTA and the DAC extracted on their own hold (35.4 fF on
+TRIM_A and 50.5 fF on TRIM_B at tt), and cout is the extracted wiring on
+OUT. The detector and ADC loads come from the bench fixture. It then
 runs the model and the extracted channel in AC at the same corner and
 prints the bandwidth errors as magnitudes. The fitted parameters at tt are
 given below (``signoff sim signoff/tia.toml model --corner tt``).
@@ -501,15 +504,15 @@ given below (``signoff sim signoff/tia.toml model --corner tt``).
    * - ro1
      - 0.291 MΩ
      - cf_high
-     - 0.605 pF
+     - 0.610 pF
    * - c1
-     - 0.704 pF
+     - 0.743 pF
      - rf_low
      - 19.999 kΩ
    * - fmirror
-     - 18.8 MHz
+     - 18.2 MHz
      - cf_low
-     - 2.300 pF
+     - 2.305 pF
    * - cc
      - 1.308 pF
      - rforce (either range)
@@ -521,15 +524,15 @@ given below (``signoff sim signoff/tia.toml model --corner tt``).
    * - gm2
      - 3885 µS
      - cin_high
-     - 0.461 pF
+     - 0.473 pF
    * - ro2
      - 15.35 kΩ
      - cin_low
-     - 0.482 pF
+     - 0.490 pF
    * - c2
-     - 0.708 pF
+     - 0.697 pF
      - cout
-     - 30 fF
+     - 47 fF
    * - vol, voh
      - 0.004 V, 1.765 V
      - en
@@ -541,7 +544,7 @@ given below (``signoff sim signoff/tia.toml model --corner tt``).
 
 The open-loop gain of the OTA is 75.28 dB in the block run and in the
 model. Its GBW is 39.0 MHz in the block run, against 40.8 MHz for
-gm1/(2π·cc). cin includes 0.263 pF of OTA input capacitance. The model's
+gm1/(2π·cc). cin includes 0.262 pF of OTA input capacitance. The model's
 offset with no input is 0.164 mV. The mirror pole is part of the model
 because without it the bandwidth errors at tt were 3.4% (high range) and
 5.7% (low range), and with it they are about 1%.

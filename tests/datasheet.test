@@ -96,4 +96,8 @@ test corner-table {a row per corner, locked corners first} -body {
     lrange [split $text \n] 7 end
 } -result {{   * - tt} {     - 428} {     - 209.6} {   * - ss_hot_rclow} {     - 512} {     - 198.1}}
 
+test samples-only {corner runs are left out of the sample figures} -body {
+    datasheet::samples [dict create tt 1.0 tt_sample_1 2.0 ss_hot_rclow 3.0 tt_sample_12 4.0]
+} -result {tt_sample_1 2.0 tt_sample_12 4.0}
+
 cleanupTests
