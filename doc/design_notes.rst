@@ -308,8 +308,9 @@ after RANGE (range bench at tt). The SDC cuts the path from RANGE to
 range_meta/D alone. The logic bench moves RANGE at every phase of the clock
 and in 50 ps steps within 1.5 ns of the edge, its model keeps both outcomes
 of a change near an edge, and a structural check on the gate netlist holds
-READY's fan-in clear of RANGE and of every register that samples it. The
-old RTL fails the new bench with 10,725 failed checks.
+READY's fan-in clear of RANGE and of every register that samples it. A
+copy with the old RTL fails the new bench with 10,725 failed checks (logic
+bench on that copy).
 
 8. Drawn channel
 ================
