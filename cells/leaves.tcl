@@ -155,7 +155,7 @@ ports {iopin VDD iopin VSS iopin IREF ipin TRIM4 ipin TRIM3 ipin TRIM2
        ipin TRIM1 ipin TRIM0 opin OUT_A opin OUT_B}
 
 mos M1 pfet_01v8_lvt 0 -100 70 16 35 IREF IREF VDD VDD \
-    "35 unit fingers: unit IREF/35, step 0.6 mV at the input"
+    "35 unit fingers: unit IREF/35, step 0.33 mV at the input"
 
 set device 1
 for {set bit 0} {$bit < 5} {incr bit} {

@@ -14,7 +14,7 @@ namespace eval trim_dac {}
 #   device     model              W      L      fingers  reason
 set trim_dac::sizes {
     unit       pfet_01v8_lvt      2      16     1        "32 um2 unit for monotonic steps over mismatch"
-    diode      pfet_01v8_lvt      2      16     35       "unit IREF/35, step 0.6 mV at the input"
+    diode      pfet_01v8_lvt      2      16     35       "unit IREF/35, step 0.33 mV at the input"
     end        pfet_01v8_lvt      2      0.35   1        "row-end dummy, shortest lvt gate"
     steer      pfet_01v8          1      0.5    1        "saturated as a cascode, low leakage"
     inv_p      pfet_01v8          0.84   0.15   1        "minimum input buffer"
