@@ -228,85 +228,6 @@ proc netlist::devices_on {body pattern gate sides} {
 # Loop break in a flat netlist
 # ============================================================================
 
-# Copy of subcircuit NAME as NEW_NAME with NET split in two: every device
-# for which ON_FAR returns 1 moves to the new net FAR, the rest stay on NET.
-# ON_FAR gets the element's kind (first letter), its nodes, the position of
-# NET among them and its model. NET and FAR are added to the ports.
-proc netlist::split_net {text name new_name net far on_far} {
-    set name [string tolower $name]
-    set net [string tolower $net]
-    set inside 0
-    set found 0
-    set moved 0
-    set kept 0
-    set result {}
-    foreach line [netlist::lines $text] {
-        set words [regexp -all -inline {\S+} $line]
-        set first [string tolower [lindex $words 0]]
-        if {!$inside} {
-            if {$first eq ".subckt" && [string tolower [lindex $words 1]] eq $name} {
-                set inside 1
-                set found 1
-                set ports [lrange $words 2 end]
-                set split [lsearch -exact [string tolower $ports] params:]
-                if {$split < 0} {
-                    lappend result [join [list .subckt $new_name {*}$ports $net $far]]
-                } else {
-                    lappend result [join [list .subckt $new_name {*}[lrange $ports 0 $split-1] \
-                        $net $far {*}[lrange $ports $split end]]]
-                }
-            }
-            continue
-        }
-        if {$first eq ".ends"} {
-            lappend result ".ends $new_name"
-            set inside 0
-            break
-        }
-        set positional 0
-        foreach word $words {
-            if {[string first = $word] >= 0} {
-                break
-            }
-            incr positional
-        }
-        switch -- [string index $first 0] {
-            x       { set nodes [lrange $words 1 $positional-2]; set model [lindex $words $positional-1] }
-            m       { set nodes [lrange $words 1 4]; set model [lindex $words 5] }
-            .       { lappend result $line; continue }
-            default { set nodes [lrange $words 1 2]; set model [lindex $words 3] }
-        }
-        set position [lsearch -exact [string tolower $nodes] $net]
-        if {$position < 0} {
-            lappend result $line
-            continue
-        }
-        if {[{*}$on_far [string index $first 0] [string tolower $nodes] $position [string tolower $model]]} {
-            incr moved
-            set index 1
-            foreach node $nodes {
-                if {[string tolower $node] eq $net} {
-                    lset words $index $far
-                }
-                incr index
-            }
-            lappend result [join $words]
-        } else {
-            incr kept
-            lappend result $line
-        }
-    }
-    if {!$found} {
-        error "no subcircuit $name"
-    }
-    if {$inside} {
-        error "subcircuit $name has no .ends"
-    }
-    if {$moved == 0 || $kept == 0} {
-        error "splitting $net of $name left $kept devices on it and moved $moved"
-    }
-    return [join $result \n]
-}
 
 # ============================================================================
 # Capacitance between the plates of each MIM
@@ -357,13 +278,14 @@ proc netlist::drop_plate_wiring {text name} {
     return [list [join $result \n] $dropped]
 }
 
-# Copy of subcircuit NAME as NEW_NAME in which the instance of MODEL takes
-# NEW_MODEL and the extra NETS after its nodes, which become ports too
-proc netlist::extend_instance {text name new_name model new_model nets} {
+# Copy of subcircuit NAME as NEW_NAME with the extra PORTS after its own
+# (and before any params:), each line of its body passed through REWRITE,
+# which gets the line's words, its node words' indices and its model, and
+# returns the words to write
+proc netlist::copy_subcircuit {text name new_name ports rewrite} {
     set name [string tolower $name]
     set inside 0
     set found 0
-    set extended 0
     set result {}
     foreach line [netlist::lines $text] {
         set words [regexp -all -inline {\S+} $line]
@@ -372,7 +294,13 @@ proc netlist::extend_instance {text name new_name model new_model nets} {
             if {$first eq ".subckt" && [string tolower [lindex $words 1]] eq $name} {
                 set inside 1
                 set found 1
-                lappend result [join [list .subckt $new_name {*}[lrange $words 2 end] {*}$nets]]
+                set own [lrange $words 2 end]
+                set split [lsearch -exact [string tolower $own] params:]
+                if {$split < 0} {
+                    set split [llength $own]
+                }
+                lappend result [join [list .subckt $new_name {*}[lrange $own 0 $split-1] \
+                    {*}$ports {*}[lrange $own $split end]]]
             }
             continue
         }
@@ -381,6 +309,12 @@ proc netlist::extend_instance {text name new_name model new_model nets} {
             set inside 0
             break
         }
+        if {[string index $first 0] eq "."} {
+            lappend result $line
+            continue
+        }
+
+        # Positional words end where the first key=value begins
         set positional 0
         foreach word $words {
             if {[string first = $word] >= 0} {
@@ -388,12 +322,16 @@ proc netlist::extend_instance {text name new_name model new_model nets} {
             }
             incr positional
         }
-        if {[string index $first 0] eq "x" \
-                && [string tolower [lindex $words $positional-1]] eq [string tolower $model]} {
-            set words [lreplace $words $positional-1 $positional-1 {*}$nets $new_model]
-            incr extended
+        switch -- [string index $first 0] {
+            x       { set last [expr {$positional - 2}]; set model [lindex $words $positional-1] }
+            m       { set last 4; set model [lindex $words 5] }
+            default { set last 2; set model [lindex $words 3] }
         }
-        lappend result [join $words]
+        set nodes {}
+        for {set index 1} {$index <= $last} {incr index} {
+            lappend nodes $index
+        }
+        lappend result [join [{*}$rewrite $words $nodes [string tolower $model]]]
     }
     if {!$found} {
         error "no subcircuit $name"
@@ -401,8 +339,67 @@ proc netlist::extend_instance {text name new_name model new_model nets} {
     if {$inside} {
         error "subcircuit $name has no .ends"
     }
-    if {$extended != 1} {
-        error "$name holds $extended instances of $model, not one"
-    }
     return [join $result \n]
+}
+
+# Copy of subcircuit NAME as NEW_NAME with NET split in two: every device
+# for which ON_FAR returns 1 moves to the new net FAR, the rest stay on NET.
+# ON_FAR gets the element's kind (first letter), its nodes, the position of
+# NET among them and its model. NET and FAR are added to the ports.
+proc netlist::split_net {text name new_name net far on_far} {
+    set counts [dict create moved 0 kept 0]
+    set copy [netlist::copy_subcircuit $text $name $new_name [list $net $far] \
+        [list netlist::split_line [string tolower $net] $far $on_far counts]]
+    dict with counts {
+        if {$moved == 0 || $kept == 0} {
+            error "splitting [string tolower $net] of [string tolower $name] left $kept devices on it and moved $moved"
+        }
+    }
+    return $copy
+}
+
+# The rewrites below keep their counts in a variable of the procedure that
+# called copy_subcircuit, two levels up
+proc netlist::split_line {net far on_far counts_name words nodes model} {
+    upvar 2 $counts_name counts
+    set names [lmap index $nodes {string tolower [lindex $words $index]}]
+    set position [lsearch -exact $names $net]
+    if {$position < 0} {
+        return $words
+    }
+    set kind [string tolower [string index [lindex $words 0] 0]]
+    if {![{*}$on_far $kind $names $position $model]} {
+        dict incr counts kept
+        return $words
+    }
+    dict incr counts moved
+    foreach index $nodes name $names {
+        if {$name eq $net} {
+            lset words $index $far
+        }
+    }
+    return $words
+}
+
+# Copy of subcircuit NAME as NEW_NAME in which the instance of MODEL takes
+# NEW_MODEL and the extra NETS after its nodes, which become ports too
+proc netlist::extend_instance {text name new_name model new_model nets} {
+    set counts [dict create extended 0]
+    set copy [netlist::copy_subcircuit $text $name $new_name $nets \
+        [list netlist::extend_line [string tolower $model] $new_model $nets counts]]
+    set extended [dict get $counts extended]
+    if {$extended != 1} {
+        error "[string tolower $name] holds $extended instances of $model, not one"
+    }
+    return $copy
+}
+
+proc netlist::extend_line {model new_model nets counts_name words nodes line_model} {
+    upvar 2 $counts_name counts
+    if {[string tolower [string index [lindex $words 0] 0]] ne "x" || $line_model ne $model} {
+        return $words
+    }
+    dict incr counts extended
+    set at [expr {[lindex $nodes end] + 1}]
+    return [lreplace $words $at $at {*}$nets $new_model]
 }
