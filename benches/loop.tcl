@@ -39,10 +39,9 @@ proc loop::on_far {kind nodes position model} {
 proc loop::probed {text} {
     variable cell
     variable net
-    set body [netlist::subcircuit $text $cell]
-    set cores [lsearch -all -index 1 [lmap device [dict get $body devices] \
-        {list name [dict get $device model]}] tia_core]
-    if {[llength $cores] == 0} {
+    set models [lmap device [dict get [netlist::subcircuit $text $cell] devices] \
+        {dict get $device model}]
+    if {"tia_core" ni $models} {
         return [netlist::split_net $text $cell ${cell}_probed $net ${net}_far loop::on_far]
     }
     set core [netlist::split_net $text tia_core tia_core_probed ota_out ota_out_far loop::on_far]

@@ -16,7 +16,6 @@ namespace eval model {
 # Loads taken from the project's netlists
 # ============================================================================
 
-# Total capacitance from NET to anything in subcircuit NAME of PATH
 # Default of parameter PARAMETER on the .subckt line of NAME in PATH
 proc model::default_of {path name parameter} {
     foreach line [netlist::lines [netlist::read_file $path]] {
@@ -34,11 +33,7 @@ proc model::default_of {path name parameter} {
     error "no subcircuit $name in $path"
 }
 
-proc model::capacitance_on {path name net} {
-    return [model::capacitance_in [netlist::read_file $path] $name $net]
-}
-
-# Wire capacitance on NET of subcircuit NAME in netlist TEXT
+# Total capacitance from NET to anything in subcircuit NAME of netlist TEXT
 proc model::capacitance_in {text name net} {
     set body [netlist::subcircuit $text $name]
     set total 0.0

@@ -330,9 +330,9 @@ test parameters-round-trip {printed parameters read back to their values} -body 
     expr {$worst < 1e-5}
 } -result 1
 
-test capacitance-on {capacitors on one net of a subcircuit are summed} -body {
-    set path [makeFile ".subckt top A OUT\nc1 OUT 0 30f\nc2 A OUT 10f\nc3 A 0 5f\n.ends\n" wires.spice]
-    expr {abs([model::capacitance_on $path top out] - 40e-15) < 1e-20}
+test capacitance-in {capacitors on one net of a subcircuit are summed} -body {
+    set text ".subckt top A OUT\nc1 OUT 0 30f\nc2 A OUT 10f\nc3 A 0 5f\n.ends\n"
+    expr {abs([model::capacitance_in $text top out] - 40e-15) < 1e-20}
 } -result 1
 
 cleanupTests
