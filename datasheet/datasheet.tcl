@@ -204,7 +204,14 @@ proc datasheet::main {extracted schematic core track} {
     datasheet::generated results_core.rst \
         [datasheet::results_table $core_rows {} {}]
 
-    # Per corner tables of the model, range and track benches
+    # Per corner tables of the dc, model, range and track benches
+    datasheet::generated results_dc.rst [datasheet::corner_table $extracted dc post.log {
+        z_high_kohm      "High range Z (kOhm)"            %.2f
+        z_low_kohm       "Low range Z (kOhm)"             %.3f
+        ratio            "Ratio"                          %.4f
+        fs_input_high_ua "High range full scale (uA)"     %.3f
+        fs_input_low_ua  "Low range full scale (uA)"      %.2f
+    }]
     datasheet::generated results_model.rst [datasheet::corner_table $extracted model command.log {
         bw_high_transistor_mhz "High range, transistors (MHz)" %.3f
         bw_high_model_mhz      "High range, model (MHz)"       %.3f
@@ -249,7 +256,8 @@ proc datasheet::main {extracted schematic core track} {
     puts "wrote doc/results*.rst doc/plots/offset_trim.png"
 }
 
-# One table with a column per figure and a row per run of BENCH
+# One table with a column per figure and a row per corner run of BENCH,
+# its mismatch samples left out
 proc datasheet::corner_table {directory bench log columns} {
     set header [list "Corner"]
     set values {}
@@ -265,7 +273,13 @@ proc datasheet::corner_table {directory bench log columns} {
         lappend lines "$first $title"
         set first "     -"
     }
-    set runs [dict keys [dict get $values [lindex $columns 0]]]
+    set first_values [dict get $values [lindex $columns 0]]
+    set runs {}
+    foreach run [dict keys $first_values] {
+        if {![dict exists [datasheet::samples $first_values] $run]} {
+            lappend runs $run
+        }
+    }
     foreach run [datasheet::corner_order $runs] {
         lappend lines "   * - $run"
         foreach {figure title format} $columns {

@@ -112,7 +112,7 @@ referred to VSS.
      - sense gate enables, high and low range
    * - TRIM4 to TRIM0
      - input
-     - offset trim code, binary, code 16 at power-on
+     - offset trim code, binary, code 16 (mid-scale) before trimming
 
 range_ctrl adds the pins below and drives FHI, FLO, SHI and SLO.
 
@@ -164,6 +164,7 @@ the parts below around the channel.
      - local VSS returned to the reference ground through a shared 2 Ω rail
    * - Full scale
      - 1.0 V above VREF at OUT, 5 µA (high range) and 50 µA (low range)
+       at tt, other corners in the table below
 
 The benches use a 5 pF detector. A detector of up to 8 pF keeps the
 high-range overshoot within the 10% row at its worst corner: 8.86% with
@@ -216,6 +217,15 @@ of fixed seeds at tt.
      - high
      - leakage, mirror compliance
 
+The transimpedance follows the sheet resistance of the poly resistors and
+its temperature coefficient, so the input current that brings OUT to full
+scale changes with the corner. The ADC's range and any gain calibration
+must allow for it. The table below gives both transimpedances and the
+full-scale input currents (1 V over Z) at each corner, from the dc bench in
+the sign-off run on the extracted channel.
+
+.. include:: results_dc.rst
+
 4. Results
 ==========
 
@@ -237,8 +247,9 @@ it falls.
 Rows whose limit has two sides give the least and greatest figure over the
 corners or samples. The mismatch rows use 30 fixed-seed samples at tt, and
 the offset rows take each sample at its own best trim code. The start-up
-row reads 0 µs because OUT reaches its expected level before the 10 µs
-supply ramp ends. The bandwidth and phase-margin rows are the worst of
+row is the worse of two supply ramps, 10 µs and 1 µs, each timed from the
+end of its ramp. OUT reaches its level inside the 10 µs ramp, so that ramp
+reads 0 µs, and the 1 µs ramp gives the channel's own start-up time. The bandwidth and phase-margin rows are the worst of
 zero, 50% and 90% of full scale. The loop bench breaks the loop inside the
 extracted channel's OTA_OUT net, between the second stage and the force
 gates. The rows marked "without the wiring between MIM plates" rerun the
@@ -273,8 +284,9 @@ count.
 
 The trim DAC steers its 5-bit current between the two first-stage load
 nodes. One step moves the input by 0.33 mV at tt, and the range is about
-±5.3 mV. The steering has no zero code, so code 16, the power-on default,
-adds half a step. The trim bench finds the best code of each sample at
+±5.3 mV. The channel holds no trim register, so the code is whatever the
+TRIM pins carry. Code 16 is the mid-scale code to apply before trimming,
+and because the steering has no zero code it adds half a step. The trim bench finds the best code of each sample at
 27 C in the high range at zero input, and then reads the offset at that code
 at -40 C and 85 C. It also prints the mean step between neighbouring codes,
 0.331 to 0.336 mV over the corners against the 0.22 to 0.5 mV of the

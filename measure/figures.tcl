@@ -22,8 +22,8 @@ namespace eval figures {
     # Levels of ac.sp and loop.sp, as suffix and figure part
     variable levels {h0 high_0 h50 high_50 h90 high_90 l0 low_0 l50 low_50 l90 low_90}
 
-    # Supply ramp and settling band of startup.sp
-    variable ramp_end     10e-6
+    # Supply ramps and settling band of startup.sp
+    variable ramp_ends    {slow 10e-6 fast 1e-6}
     variable settle_band  0.01
 
     # Supply averages of supply.sp
@@ -495,6 +495,8 @@ proc figures::dc {directory {after {}}} {
         ratio             [figures::finite ratio [expr {$z_h / $z_l}]] \
         fs_error_high_pct $error_h \
         fs_error_low_pct  $error_l \
+        fs_input_high_ua  [expr {1e6 * [dict get $full input_h]}] \
+        fs_input_low_ua   [expr {1e6 * [dict get $full input_l]}] \
         out_zero_high_v   [dict get $zero output_h] \
         out_zero_low_v    [dict get $zero output_l]]
 }
@@ -584,43 +586,68 @@ proc figures::switch {directory {after {}}} {
 # Start-up and track time
 # ============================================================================
 
-# Last instant outside the band, or 0
+# Instant at which the values enter the band for good, interpolated between
+# the last point outside it and the next; 0 if no point is outside, and the
+# last point if the values end outside
 proc figures::last_outside {scale values expected band} {
-    set last 0.0
-    foreach x $scale y $values {
+    set last ""
+    set index 0
+    foreach y $values {
         if {abs($y - $expected) > $band} {
-            set last $x
+            set last $index
         }
+        incr index
     }
-    return $last
+    if {$last eq ""} {
+        return 0.0
+    }
+    if {$last == [llength $values] - 1} {
+        return [lindex $scale $last]
+    }
+    lassign [lrange $scale $last [expr {$last + 1}]] x0 x1
+    set d0 [expr {abs([lindex $values $last] - $expected)}]
+    set d1 [expr {abs([lindex $values [expr {$last + 1}]] - $expected)}]
+    return [expr {$x0 + ($x1 - $x0) * ($d0 - $band) / ($d0 - $d1)}]
 }
 
 # Expected levels come from the deck (VREF plus the input current times the
-# replica units), taken at the end of the run. A channel that never settles
-# reads the whole run after the ramp.
+# replica units), taken at the end of the run. Each ramp is timed from its
+# own end, and a channel that never settles reads the whole run after it.
 proc figures::startup {directory {after {}}} {
-    variable ramp_end
+    variable ramp_ends
     variable settle_band
-    set columns {output_h output_l expect_h expect_l}
+    set columns {}
+    foreach prefix {output expect} {
+        foreach ramp [dict keys $ramp_ends] {
+            lappend columns ${prefix}_high_$ramp ${prefix}_low_$ramp
+        }
+    }
     set table [figures::read_table [file join $directory startup.dat] $columns {} $after]
     set time [dict get $table scale]
 
-    set lasts {}
+    set settles {}
     set misses {}
-    foreach range {h l} {
-        set out [dict get $table output_$range]
-        set expected [lindex [dict get $table expect_$range] end]
-        set final_$range [lindex $out end]
-        dict set lasts $range [figures::last_outside $time $out $expected $settle_band]
-        dict set misses $range [expr {1e3 * abs([lindex $out end] - $expected)}]
+    set figures {}
+    dict for {ramp ramp_end} $ramp_ends {
+        set lasts {}
+        foreach range {high low} {
+            set name ${range}_$ramp
+            set out [dict get $table output_$name]
+            set expected [lindex [dict get $table expect_$name] end]
+            dict set lasts $range [figures::last_outside $time $out $expected $settle_band]
+            dict set misses $name [expr {1e3 * abs([lindex $out end] - $expected)}]
+            dict set finals $name [lindex $out end]
+        }
+        set settle [expr {max(1e6 * ([figures::worst $lasts max] - $ramp_end), 0)}]
+        dict set settles $ramp $settle
+        lappend figures settle_${ramp}_us $settle
     }
-    set last [figures::worst $lasts max]
     return [list \
-        settle_us      [expr {max(1e6 * ($last - $ramp_end), 0)}] \
-        ready_at_us    [expr {1e6 * $last}] \
+        settle_us      [figures::worst $settles max] \
+        {*}$figures \
         final_error_mv [figures::worst $misses max] \
-        final_high_v   $final_h \
-        final_low_v    $final_l]
+        final_high_v   [dict get $finals high_slow] \
+        final_low_v    [dict get $finals low_slow]]
 }
 
 # Settled level just before the sample, then the last time the sampled

@@ -96,6 +96,14 @@ test corner-table {a row per corner, locked corners first} -body {
     lrange [split $text \n] 7 end
 } -result {{   * - tt} {     - 428} {     - 209.6} {   * - ss_hot_rclow} {     - 512} {     - 198.1}}
 
+test corner-table-no-samples {mismatch samples of a bench are left out of its corner table} -body {
+    set text [datasheet::corner_table $case dc post.log {
+        z_high_kohm      "High Z (kOhm)"      %.2f
+        fs_input_high_ua "High full scale (uA)" %.3f
+    }]
+    lrange [split $text \n] 7 end
+} -result {{   * - tt} {     - 199.96} {     - 5.001} {   * - ss_cold_rclow} {     - 164.20} {     - 6.090}}
+
 test samples-only {corner runs are left out of the sample figures} -body {
     datasheet::samples [dict create tt 1.0 tt_sample_1 2.0 ss_hot_rclow 3.0 tt_sample_12 4.0]
 } -result {tt_sample_1 2.0 tt_sample_12 4.0}

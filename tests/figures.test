@@ -364,9 +364,11 @@ test dc-known {Z, ratio and full-scale error of a bent transfer} -setup {
         [near [dict get $figures ratio] [expr {$z_h / $z_l}] 1e-5] \
         [near [dict get $figures fs_error_high_pct] $error_h 1e-3] \
         [near [dict get $figures fs_error_low_pct] $error_l 1e-3] \
+        [near [dict get $figures fs_input_high_ua] [expr {1e6 / $z_h}] 1e-4] \
+        [near [dict get $figures fs_input_low_ua] [expr {1e6 / $z_l}] 1e-3] \
         [near [dict get $figures out_zero_high_v] 0.31 1e-9] \
         [near [dict get $figures out_zero_low_v] 0.29 1e-9]
-} -result {1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1}
 
 test dc-drive {a full-scale point driven away from 1/Z fails} -setup {
     set directory [makeDirectory drive]
@@ -479,23 +481,58 @@ test switch-sweep {worst over the sweep apart from the value at 1.4 V} -setup {
 # Start-up and track time
 # ============================================================================
 
-test startup-known {time after the ramp until OUT stays in 10 mV, both orders} -body {
-    set first [figures::startup [run_case startup startup {tau_h 0.5e-6 tau_l 1e-6}]]
-    set second [figures::startup [run_case startup startup {tau_h 2e-6 tau_l 0.4e-6}]]
-    set high_first [expr {0.5 * log(0.503 / 0.013)}]
-    set high_second [expr {2 * log(0.503 / 0.013)}]
-    list [near [dict get $first settle_us] [expr {log(50)}] 0.02] \
-        [near [dict get $first ready_at_us] [expr {10 + log(50)}] 0.02] \
-        [near [dict get $first final_error_mv] 3 1e-4] \
-        [near [dict get $first final_high_v] 0.803 1e-7] \
-        [near [dict get $first final_low_v] 0.8 1e-7] \
-        [near [dict get $second settle_us] $high_second 0.02]
-} -result {1 1 1 1 1 1}
+test band-entry-interpolated {entry into the band between two coarse points} -body {
+    list [figures::last_outside {0 1 2 3} {1.0 0.5 0.0 0.0} 0 0.25] \
+        [figures::last_outside {0 1 2 3} {-1.0 -0.5 0.0 0.0} 0 0.25] \
+        [figures::last_outside {0 1 2 3} {0.1 0.5 0.0 0.3} 0 0.25] \
+        [figures::last_outside {0 1 2 3} {0.1 0.2 0.0 0.1} 0 0.25]
+} -result {1.5 1.5 3 0.0}
 
-test startup-never {OUT that never settles reads the whole run after the ramp} -body {
-    set figures [figures::startup [run_case startup startup {tau_h 100e-6 tau_l 1e-6}]]
-    near [dict get $figures settle_us] 30 0.02
+# Start-up case with the slow channels leaving VREF at START_SLOW
+proc startup_case {tau_hs tau_ls tau_hf tau_lf {start_slow 10e-6}} {
+    figures::startup [run_case startup startup [list tau_hs $tau_hs tau_ls $tau_ls \
+        tau_hf $tau_hf tau_lf $tau_lf start_s $start_slow]]
+}
+
+test startup-known {time after each ramp until OUT stays in 10 mV, worst ramp, both orders} -body {
+    set fast_worse [startup_case 0.5e-6 1e-6 2e-6 0.4e-6]
+    set slow_worse [startup_case 0.5e-6 3e-6 1e-6 0.4e-6]
+    list [near [dict get $fast_worse settle_slow_us] [expr {log(50)}] 0.02] \
+        [near [dict get $fast_worse settle_fast_us] [expr {2 * log(50)}] 0.02] \
+        [near [dict get $fast_worse settle_us] [expr {2 * log(50)}] 0.02] \
+        [near [dict get $slow_worse settle_slow_us] [expr {3 * log(50)}] 0.02] \
+        [near [dict get $slow_worse settle_fast_us] [expr {log(50)}] 0.02] \
+        [near [dict get $slow_worse settle_us] [expr {3 * log(50)}] 0.02] \
+        [near [dict get $fast_worse final_error_mv] 3 1e-4] \
+        [near [dict get $fast_worse final_high_v] 0.803 1e-7] \
+        [near [dict get $fast_worse final_low_v] 0.8 1e-7]
+} -result {1 1 1 1 1 1 1 1 1}
+
+test startup-high-range {the high range settling last sets the figure} -body {
+    set figures [startup_case 3e-6 0.5e-6 0.4e-6 0.2e-6]
+    near [dict get $figures settle_slow_us] [expr {3 * log(0.503 / 0.013)}] 0.02
 } -result 1
+
+test startup-inside-ramp {a channel settled before the slow ramp ends reads 0 there, the fast ramp gives its time} -body {
+    set figures [startup_case 0.5e-6 0.5e-6 0.5e-6 0.5e-6 2e-6]
+    list [dict get $figures settle_slow_us] \
+        [near [dict get $figures settle_fast_us] [expr {0.5 * log(50)}] 0.02] \
+        [near [dict get $figures settle_us] [expr {0.5 * log(50)}] 0.02]
+} -result {0 1 1}
+
+test startup-never {OUT that never settles reads the whole run after its ramp} -body {
+    set figures [startup_case 0.5e-6 0.5e-6 100e-6 0.5e-6]
+    near [dict get $figures settle_us] 39 0.02
+} -result 1
+
+test startup-missing-column {a table without the fast ramp fails} -setup {
+    set directory [makeDirectory startup_short]
+    write_table [file join $directory startup.dat] \
+        {output_high_slow output_low_slow expect_high_slow expect_low_slow} \
+        {0 1e-5 2e-5} {0.3 0.8 0.8} {0.3 0.8 0.8} {0.8 0.8 0.8} {0.8 0.8 0.8}
+} -body {
+    figures::startup $directory
+} -returnCodes error -match glob -result {*startup.dat: header is *not *output_high_fast*}
 
 # Last time in ns after the sample that the ringing approach of the track
 # case's high range is half an LSB from its level

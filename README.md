@@ -131,7 +131,7 @@ signoff after each deck.
 
 | Bench | Figures | Method |
 |---|---|---|
-| dc | z_high_kohm, z_low_kohm, ratio, fs_error_*_pct | operating points at 10% and 50% of full scale, then 1 V over the measured Z |
+| dc | z_high_kohm, z_low_kohm, ratio, fs_error_*_pct, fs_input_*_ua | operating points at 10% and 50% of full scale, then 1 V over the measured Z |
 | core | ratio | as dc, on tia_core alone with the trim DAC (core configuration) |
 | ac | bw_high_mhz, bw_low_mhz, bw_*_N_mhz per level | AC current into IN, gain at OUT against 1 kHz, at 0%, 50% and 90% of full scale, worst of the three |
 | step | overshoot_*_pct, os_pct_* per edge | 10% steps up and down from 0%, 45% and 90% of full scale, 10 ns edges |
@@ -141,7 +141,7 @@ signoff after each deck.
 | psrr | psrr_1m_db and each range at 100 kHz and 1 MHz | AC on VDD, OUT against the local VSS, zero input |
 | supply | idd_ua | VDD current in a transient, worst of both ranges at zero and full scale |
 | bias (command) | shift_pct, gate_shift_pct | separate leaves, ammeters in IB_OTA and IB_DAC, and in the drains of the OTA's tail and second-stage sources, found through their nets; ground shift of 0 and ±10 mV |
-| startup | settle_us, final_error_mv | 10 µs VDD ramp at half of full scale, OUT against VREF plus I times a replica of the feedback units |
+| startup | settle_us, settle_slow_us, settle_fast_us, final_error_mv | 10 µs and 1 µs VDD ramps at half of full scale, each timed from its end, OUT against VREF plus I times a replica of the feedback units |
 | trim (command) | offset_raw_mv, offset_trimmed_mv, offset_temp_mv, best_code, offset_step_mv, range_margin_mv | all 32 codes at 27 C in the high range at zero input, then the best code at −40 C and 85 C; the mean step between codes and the margin by which the end codes bracket zero |
 | coupling (command) | in_coupling_ff | extracted tia_channel, capacitance from IN to every net that is no terminal of a device on IN |
 | ota (command) | gain_hi_db, pair_margin_mv, tail_margin_mv and block figures | OTA with a servo loop, loaded by fb_net in the low range, operating points of devices found through their nets |
