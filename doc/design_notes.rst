@@ -148,6 +148,21 @@ those devices through their nets in the netlist given to the bench, and the
 bias command puts an ammeter in the drains of each group in a copy of
 tia_ota. On the schematic the bias figures are unchanged (0.0220% at tt).
 
+4.4 Start-up row that could not fail short of the ramp
+------------------------------------------------------
+
+The start-up bench ramped VDD over 10 µs and timed OUT from the end of the
+ramp. OUT reaches its level inside that ramp at every corner, so the row
+read 0 µs everywhere, and a start-up of 9 µs would have read the same as one
+of 0.1 µs. The bench now ramps a second pair of channels over 1 µs and times
+each pair from the end of its own ramp, and the row takes the worse of the
+two. After the 1 µs ramp OUT is within 10 mV at 0.96 µs at tt and 1.19 µs at
+worst (ss_cold_rclow), while the 10 µs ramp still reads 0 µs (``signoff sim
+signoff/tia.toml startup``, extracted channel). The entry into the band is
+interpolated between time points, so the step limit went from 10 ns to
+100 ns, which cut the run from 68 to 21 CPU-seconds at tt and moved the
+figure by 0.7%.
+
 5. OTA for supply rejection
 ===========================
 
