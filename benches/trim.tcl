@@ -8,33 +8,14 @@
 # channel and fixture files included after the signoff header and netlist.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root measure deck.tcl]
 source [file join $root measure trim_search.tcl]
 
-proc environment {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "$name is not set"
-    }
-    return $::env($name)
-}
-
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 proc main {root arguments} {
-    set directory [environment SIGNOFF_DIR]
+    set directory [deck::environment SIGNOFF_DIR]
     set includes [list \
-        [file normalize [environment SIGNOFF_HEADER]] \
-        [file normalize [environment SIGNOFF_NETLIST]]]
+        [file normalize [deck::environment SIGNOFF_HEADER]] \
+        [file normalize [deck::environment SIGNOFF_NETLIST]]]
 
     if {[llength $arguments] > 0} {
         set channel_files $arguments
@@ -52,28 +33,25 @@ proc main {root arguments} {
     }
 
     # Deck
-    set title "offset trim search, corner [environment SIGNOFF_CORNER]"
+    set title "offset trim search, corner [deck::environment SIGNOFF_CORNER]"
     if {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""} {
         append title ", sample $::env(SIGNOFF_SEED)"
     }
-    set deck [file join $directory trim.sp]
-    set log  [file join $directory trim.log]
+    set deck  [file join $directory trim.sp]
+    set log   [file join $directory trim.log]
     set notes [file join $directory trim.stderr]
-    write_text $deck [trim::deck $title $includes]
+    deck::write_text $deck [trim::deck $title $includes]
 
-    # One ngspice process for all 34 points, so the mismatch draw is shared.
+    # One ngspice process for every point, so the mismatch draw is shared.
     # Its notes go to a file of their own, because a note written to the
-    # same file can land in the middle of a printed figure.
+    # same file can land in the middle of a printed figure. Both are read
+    # for fatal lines.
     cd $directory
     if {[catch {exec ngspice -b $deck > $log 2> $notes} message]} {
         error "ngspice failed ($message), see $log and $notes"
     }
-
-    set figures [trim::figures [read_text $log]]
+    set figures [trim::run_figures [deck::read_text $log] [deck::read_text $notes]]
     puts [trim::format_figures $figures]
 }
 
-if {[catch {main $root $argv} message]} {
-    puts stderr "trim: $message"
-    exit 1
-}
+deck::command trim {main $root $argv}

@@ -163,6 +163,29 @@ interpolated between time points, so the step limit went from 10 ns to
 100 ns, which cut the run from 68 to 21 CPU-seconds at tt and moved the
 figure by 0.7%.
 
+4.5 Trim search cost and the unread notes file
+----------------------------------------------
+
+The trim bench re-parsed the channel before each of its 34 operating
+points, and each point started from nothing and went through gmin stepping
+after a failed plain Newton attempt (about 580 iterations a point). The
+deck now parses the channel once and sets the code by altering the trim
+drivers, with KLU and noopiter, and it solves only codes 0, 31 and 16, a
+successive-approximation search over the five bits and both neighbours of
+the code found, 9 or 10 points in all. A dc sweep, whose points start from
+the last solution, was tried and fell back to gmin stepping at every point,
+so each op still starts from nothing. Because the DAC is monotonic, the best
+solved code is the best of all 32, and the reader fails a run whose solved
+offsets are out of order. Over the five corners and 30 samples every figure
+and best code equals that of the old search, and the bench's own CPU time
+fell from 726 s to 116 s (``signoff sim signoff/tia.toml trim`` at the
+corners and with ``--samples 30``).
+
+The old bench sent ngspice's notes to trim.stderr but never read it. With
+the input left open every op fell back to a transient one, which ngspice
+reports only there, and the bench still printed figures. It now reads both
+files for fatal lines, and a test case with that fault fails.
+
 5. OTA for supply rejection
 ===========================
 

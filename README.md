@@ -142,7 +142,7 @@ signoff after each deck.
 | supply | idd_ua | VDD current in a transient, worst of both ranges at zero and full scale |
 | bias (command) | shift_pct, gate_shift_pct | separate leaves, ammeters in IB_OTA and IB_DAC, and in the drains of the OTA's tail and second-stage sources, found through their nets; ground shift of 0 and ±10 mV |
 | startup | settle_us, settle_slow_us, settle_fast_us, final_error_mv | 10 µs and 1 µs VDD ramps at half of full scale, each timed from its end, OUT against VREF plus I times a replica of the feedback units |
-| trim (command) | offset_raw_mv, offset_trimmed_mv, offset_temp_mv, best_code, offset_step_mv, range_margin_mv | all 32 codes at 27 C in the high range at zero input, then the best code at −40 C and 85 C; the mean step between codes and the margin by which the end codes bracket zero |
+| trim (command) | offset_raw_mv, offset_trimmed_mv, offset_temp_mv, best_code, offset_step_mv, range_margin_mv | codes 0, 31 and 16 and a successive-approximation search with both neighbours of the code found, at 27 C in the high range at zero input, then the best code at −40 C and 85 C; the mean step between codes and the margin by which the end codes bracket zero |
 | coupling (command) | in_coupling_ff | extracted tia_channel, capacitance from IN to every net that is no terminal of a device on IN |
 | ota (command) | gain_hi_db, pair_margin_mv, tail_margin_mv and block figures | OTA with a servo loop, loaded by fb_net in the low range, operating points of devices found through their nets |
 | switch | force_1v4_ohm, force_max_ohm, sense_max_ohm | fb_net alone, OTA_OUT swept from 0.3 V to 1.4 V, 2 µA and 20 µA through the high and low range |
