@@ -75,7 +75,7 @@ build/gds/tia_channel.gds: layout/tia_channel.tcl layout/tia_core.tcl layout/tri
 # Range control, mapped on sky130hd cells for the transistor runs
 # ============================================================================
 
-logic: build/logic/range_ctrl.v build/logic/range_ctrl.spice
+logic: build/logic/range_ctrl.v build/logic/range_ctrl_cells.spice build/logic/range_ctrl.spice
 
 build/logic/range_ctrl.v: rtl/range_ctrl.sv rtl/synth.tcl
 	@mkdir -p build/logic
@@ -102,9 +102,20 @@ flow:
 
 .PHONY: range-plot
 
-# The synthesised range_ctrl on the kit's transistor-level cells
-build/logic/range_ctrl.spice: build/logic/range_ctrl.v measure/gates.tcl measure/netlist.tcl
-	tclsh measure/gates.tcl $< $@
+# Every cell of the synthesised range_ctrl extracted from the kit's Magic
+# views, with its junctions and wiring, into one library. The extraction
+# keeps its logs in build/logic/extract, because by default it empties
+# build/signoff/tia, the folder of the sign-off run.
+build/logic/range_ctrl_cells.spice: build/logic/range_ctrl.v measure/gates.tcl measure/netlist.tcl
+	@rm -rf build/logic/cells
+	cells=$$(tclsh measure/gates.tcl cells $<) && \
+	    signoff extract $(CONFIG) $$cells --out build/logic/extract --to build/logic/cells
+	tclsh measure/gates.tcl library $< build/logic/cells $@
+
+# The synthesised range_ctrl on those cells
+build/logic/range_ctrl.spice: build/logic/range_ctrl.v build/logic/range_ctrl_cells.spice \
+                              measure/gates.tcl measure/netlist.tcl
+	tclsh measure/gates.tcl $< $@ build/logic/range_ctrl_cells.spice
 
 # Range change plot at tt, committed
 range-plot: all

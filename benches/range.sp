@@ -41,7 +41,9 @@ xlogic   vdds vssl2 clk rst_n range fhi flo shi slo ready range_ctrl
 
 * Clock edges at 50 ns past each 100 ns, reset and RANGE edges on the
 * 100 ns marks. The low to high change starts at 0.3 us, during the count
-* that follows reset, and the high to low change at 4.2 us.
+* that follows reset, and the high to low change at 4.2 us. range.tcl reads
+* these three sources and the tran line to run the gate netlist in Icarus
+* on the same edges.
 vclk     clk_drv   vssl2   pulse(0 {vdd} 50n 1n 1n 49n 100n)
 vrst     rst_drv   vssl2   pwl(0 0  200n 0  201n {vdd})
 vrange   range_drv vssl2   pwl(0 0  0.3u 0  0.301u {vdd}  4.2u {vdd}  4.201u 0)
@@ -49,18 +51,19 @@ rclk     clk_drv   clk     1k
 rrst     rst_drv   rst_n   1k
 rrange   range_drv range   1k
 
-* At the default reltol of 1e-3 the kit's flip-flops, which carry no
-* parasitics, miscount at these 1 ns clock edges (the count skips or repeats
-* a value, with Gear as with the trapezoidal rule). 1e-4 serves at tt and ss
-* but not at ff_hot_rchigh, so every corner runs at 1e-5.
-.option reltol=1e-5 klu
+* range_ctrl runs on the kit's cells extracted with their junctions and
+* wiring. With device bypass and steps of at most 5 ns, its count holds at
+* every corner at reltol 1e-3 but not at 1e-2, and the deck runs one decade
+* tighter. Steps of up to 10 ns between the clock edges let the count slip
+* at 1e-3.
+.option reltol=1e-4 bypass=1 klu
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(range) v(ready) v(fhi) v(flo) v(shi) v(slo) v(out0) v(out1) v(out2)
-tran 1n 8.1u 0 20n
+tran 1n 8.1u 0 5n
 wrdata range_wave.dat v(clk) v(range) v(ready) v(fhi) v(flo) v(shi) v(slo) v(out0) v(out1) v(out2)
 let points = length(time)
 echo "points = $&points"

@@ -4,12 +4,13 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root measure deck.tcl]
+source [file join $root measure figures.tcl]
+source [file join $root benches logic.tcl]
 
 namespace eval range {
     variable full_scale    1.0
     variable band          0.01
     variable period        100e-9
-    variable settle_cycles 30
     variable levels        {0 10 100}
     variable signals       {clk range ready fhi flo shi slo out0 out1 out2}
 }
@@ -18,40 +19,18 @@ namespace eval range {
 # Waveform file
 # ============================================================================
 
-# Columns of an ngspice wrdata file written with wr_singlescale and
-# wr_vecnames, as a dict from each name (v(...) dropped) to its values
-proc range::read_waves {path} {
-    set lines [split [string trim [deck::read_text $path]] \n]
-    set names {}
-    foreach word [regexp -all -inline {\S+} [lindex $lines 0]] {
-        regsub {^v\((.*)\)$} $word {\1} word
-        lappend names [string tolower $word]
+# Columns of the deck's wrdata table as a dict from time and each of
+# SIGNALS to its values. A table older than the file AFTER is refused.
+proc range::waves {path signals {after {}}} {
+    set table [figures::read_table $path [lmap signal $signals {string cat v( $signal )}] {} $after]
+    set waves [dict create time [dict get $table scale]]
+    foreach signal $signals {
+        dict set waves $signal [dict get $table v($signal)]
     }
-    if {[lindex $names 0] ne "time"} {
-        error "$path has no header line starting with time"
-    }
-    set columns [dict create]
-    foreach name $names {
-        dict set columns $name {}
-    }
-    set row 1
-    foreach line [lrange $lines 1 end] {
-        incr row
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != [llength $names]} {
-            error "$path line $row has [llength $words] values, not [llength $names]"
-        }
-        foreach name $names word $words {
-            if {![string is double -strict $word]} {
-                error "$path line $row: not a number: $word"
-            }
-            dict lappend columns $name $word
-        }
-    }
-    if {[llength [dict get $columns time]] < 2} {
+    if {[llength [dict get $waves time]] < 2} {
         error "$path holds fewer than two points"
     }
-    return $columns
+    return $waves
 }
 
 proc range::column {waves name} {
@@ -302,6 +281,142 @@ proc range::enable_edge {waves vdd} {
 }
 
 # ============================================================================
+# Stimulus
+# ============================================================================
+
+proc range::spice_number {text} {
+    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12}
+    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[fpnumkgt])?$} \
+            $text -> mantissa suffix]} {
+        error "not a SPICE number: $text"
+    }
+    if {$suffix eq ""} {
+        return [expr {double($mantissa)}]
+    }
+    return [expr {$mantissa * [dict get $scales [string tolower $suffix]]}]
+}
+
+# Logic level of a source value: 0 V or the supply
+proc range::level {text} {
+    if {$text eq "{vdd}"} {
+        return 1
+    }
+    if {[range::spice_number $text] == 0} {
+        return 0
+    }
+    error "a logic source holds $text, neither 0 nor {vdd}"
+}
+
+# Arguments of the pulse or pwl of the source NAME in the deck TEXT
+proc range::source {text name kind} {
+    set found [regexp -all -inline -line -nocase "^$name\\s+\\S+\\s+\\S+\\s+$kind\\s*\\((\[^)\]*)\\)\\s*\$" $text]
+    if {[llength $found] != 2} {
+        error "the deck holds [expr {[llength $found] / 2}] $kind sources named $name, not one"
+    }
+    return [regexp -all -inline {\S+} [lindex $found 1]]
+}
+
+# Edges of a pwl as {time direction} pairs, each at the middle of its ramp
+proc range::pwl_edges {values name} {
+    if {[llength $values] < 4 || [llength $values] % 2} {
+        error "the pwl of $name is not a list of time and value pairs"
+    }
+    set edges {}
+    set previous_time ""
+    foreach {time value} $values {
+        set time [range::spice_number $time]
+        set level [range::level $value]
+        if {$previous_time ne "" && $level != $previous} {
+            lappend edges [list [expr {($previous_time + $time) / 2.0}] \
+                [expr {$level ? "rise" : "fall"}]]
+        }
+        set previous_time $time
+        set previous $level
+    }
+    return $edges
+}
+
+# Clock, reset and RANGE timing of the deck TEXT in seconds, each edge at
+# the middle of its ramp, and the end of the transient
+proc range::stimulus {text} {
+    set clock [range::source $text vclk pulse]
+    if {[llength $clock] != 7} {
+        error "the clock pulse has [llength $clock] values, not 7"
+    }
+    lassign [lmap value $clock {
+        expr {[string match "{*}" $value] ? [range::level $value] : [range::spice_number $value]}
+    }] low high delay rise fall width period
+    if {$low != 0 || $high != 1} {
+        error "the clock does not pulse from 0 to the supply"
+    }
+
+    set reset [range::pwl_edges [range::source $text vrst pwl] reset]
+    if {[llength $reset] != 1 || [lindex $reset 0 1] ne "rise"} {
+        error "reset must be released once and never asserted again: [list $reset]"
+    }
+    set range [range::pwl_edges [range::source $text vrange pwl] RANGE]
+    if {[llength $range] != 2 || [lindex $range 0 1] ne "rise" || [lindex $range 1 1] ne "fall"} {
+        error "RANGE must rise once and then fall once: [list $range]"
+    }
+
+    if {![regexp -line -nocase {^tran\s+\S+\s+(\S+)} $text -> stop]} {
+        error "the deck holds no tran line"
+    }
+    return [dict create \
+        clock_delay   [expr {$delay + $rise / 2.0}] \
+        period        $period \
+        reset_release [lindex $reset 0 0] \
+        range_rise    [lindex $range 0 0] \
+        range_fall    [lindex $range 1 0] \
+        stop          [range::spice_number $stop]]
+}
+
+# ============================================================================
+# Settling count of the gate netlist
+# ============================================================================
+
+# Rising clock edges from the opening to READY in each direction, from the
+# output of range_count_tb
+proc range::gate_counts {output} {
+    set counts [logic::summary $output range_count_tb {up down}]
+    dict for {direction count} $counts {
+        if {$count == 0} {
+            error "range_count_tb counted no clock edge from the opening to READY ($direction)"
+        }
+    }
+    return $counts
+}
+
+# range_count_tb on the gate netlist with the kit's functional cell models,
+# under the deck's STIMULUS
+proc range::count_gates {root directory stimulus} {
+    set cells [deck::environment PDK_ROOT]/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+    set netlist [file join $root build logic range_ctrl.v]
+    set options {-Wno-timescale -DFUNCTIONAL -DUNIT_DELAY=#1}
+    foreach {key name} {clock_delay CLOCK_DELAY period PERIOD reset_release RESET_RELEASE
+                        range_rise RANGE_RISE range_fall RANGE_FALL stop STOP} {
+        lappend options -Prange_count_tb.$name=[format %.4f [expr {1e9 * [dict get $stimulus $key]}]]
+    }
+    set output [logic::simulate $directory range_count_tb [list \
+        [file join $root rtl range_count_tb.sv] $netlist $cells/primitives.v $cells/sky130_fd_sc_hd.v] \
+        $options]
+    return [range::gate_counts $output]
+}
+
+# The settling count of case NAME against the gate netlist's for its direction
+proc range::check_count {name figures counts} {
+    set direction [lindex [split $name _] 0]
+    if {![dict exists $counts $direction]} {
+        error "no gate netlist count for the $direction change of $name"
+    }
+    set cycles [dict get $figures cycles]
+    set expected [dict get $counts $direction]
+    if {$cycles != $expected} {
+        error "READY rose $cycles clock cycles after the opening in $name, where the gate netlist counts $expected in Icarus"
+    }
+}
+
+# ============================================================================
 # Figures
 # ============================================================================
 
@@ -326,10 +441,10 @@ proc range::finals {figures} {
     return $finals
 }
 
-# Lines of figures for every case of the waveforms, the worst last
-proc range::report {waves finals vdd} {
+# Lines of figures for every case of the waveforms, the worst last. The
+# settling count of each case must equal the gate netlist's in COUNTS.
+proc range::report {waves finals vdd counts} {
     variable levels
-    variable settle_cycles
     set lines {}
     foreach measure {error_pct settle_us ready_us} {
         set $measure [dict create]
@@ -341,9 +456,7 @@ proc range::report {waves finals vdd} {
                 error "no final value for $name"
             }
             set figures [range::change $waves out$index $direction [dict get $finals $name] $vdd]
-            if {[dict get $figures cycles] != $settle_cycles} {
-                error "READY rose [dict get $figures cycles] clock cycles after the opening in $name, not $settle_cycles"
-            }
+            range::check_count $name $figures $counts
             foreach measure {error_pct settle_us ready_us window_us} {
                 lappend lines [format "%s_%s = %.6g" $measure $name [dict get $figures $measure]]
             }
@@ -385,35 +498,46 @@ proc range::check_log {path} {
 }
 
 proc range::main {root} {
+    variable signals
+    variable period
     set vdd [deck::environment SIGNOFF_VDD]
     set directory [deck::environment SIGNOFF_DIR]
-    set pdk [deck::environment PDK_ROOT]
+    set netlist [file join $root build logic range_ctrl.v]
     set includes {}
     foreach path [list \
-            [file join $pdk sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice] \
-            [file join $root build logic range_ctrl.spice] \
-            [file join $root benches fixture.spice]] {
+            [file join $root benches fixture.spice] \
+            [file join $root build logic range_ctrl_cells.spice] \
+            [file join $root build logic range_ctrl.spice]] {
         if {![file readable $path]} {
             error "cannot read $path"
         }
+        if {[string match range_ctrl* [file tail $path]] && [file mtime $path] < [file mtime $netlist]} {
+            error "$path is older than $netlist (make logic)"
+        }
         lappend includes ".include \"$path\""
     }
-    set extra [join $includes \n]
+
+    # Settling count of the gate netlist under the deck's own stimulus
+    set body [deck::body [file join $root benches range.sp] {}]
+    set stimulus [range::stimulus $body]
+    set period [dict get $stimulus period]
+    set counts [range::count_gates $root $directory $stimulus]
+    puts "gate netlist in Icarus: [dict get $counts up] edges from the opening to READY up, [dict get $counts down] down"
 
     # Settled output of each case
-    set figures [deck::run range_final "range change final values" $extra \
+    set figures [deck::run range_final "range change final values" [lindex $includes 0] \
         [deck::body [file join $root benches range_final.sp] {}] final_low_2]
     range::check_log [file join $directory range_final.log]
     set finals [range::finals $figures]
 
     # Both changes at all three levels in one transient
     file delete [file join $directory range_wave.dat]
-    deck::run range "range change" $extra \
-        [deck::body [file join $root benches range.sp] {}] points
+    deck::run range "range change" [join $includes \n] $body points
     range::check_log [file join $directory range.log]
-    set waves [range::read_waves [file join $directory range_wave.dat]]
+    set waves [range::waves [file join $directory range_wave.dat] $signals \
+        [file join $directory range.sp]]
 
-    puts [join [range::report $waves $finals $vdd] \n]
+    puts [join [range::report $waves $finals $vdd $counts] \n]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -3,8 +3,12 @@
 # ----------------------------------------------------------------------------
 #
 #   tclsh measure/gates.tcl NETLIST.v OUTPUT.spice ?LIBRARY.spice?
+#   tclsh measure/gates.tcl cells NETLIST.v
+#   tclsh measure/gates.tcl library NETLIST.v FOLDER OUTPUT.spice
 #
 # The library defaults to the kit's sky130_fd_sc_hd SPICE under $PDK_ROOT.
+# "cells" lists the cells that the netlist uses, and "library" joins their
+# extracted views, FOLDER/CELL.spice, into one library.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root measure netlist.tcl]
@@ -387,19 +391,94 @@ proc gates::convert {netlist output library_path} {
     return [llength [dict get $module instances]]
 }
 
-proc gates::main {arguments} {
-    if {[llength $arguments] < 2 || [llength $arguments] > 3} {
-        error "usage: tclsh measure/gates.tcl NETLIST.v OUTPUT.spice ?LIBRARY.spice?"
+# ============================================================================
+# Extracted cells
+# ============================================================================
+
+# Cells that the module instantiates, each once
+proc gates::cells {module} {
+    set cells [lsort -unique [lmap instance [dict get $module instances] {dict get $instance cell}]]
+    if {[llength $cells] == 0} {
+        error "module [dict get $module name] instantiates no cell"
     }
-    lassign $arguments netlist output library
-    if {$library eq ""} {
-        if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
-            error "PDK_ROOT is not set"
+    return $cells
+}
+
+# Writes one library of the extracted view FOLDER/CELL.spice of every cell
+# of NETLIST, and only when each view holds its cell with the kit's ports
+proc gates::join_library {netlist folder output kit_path} {
+    set kit [gates::library [deck::read_text $kit_path]]
+    set module [gates::module [deck::read_text $netlist]]
+    set text ""
+    foreach cell [gates::cells $module] {
+        set path [file join $folder $cell.spice]
+        if {![file exists $path]} {
+            error "no extracted view of $cell: $path is missing"
         }
-        set library [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+        set view [deck::read_text $path]
+        set found [gates::library $view]
+        if {[dict keys $found] ne [list $cell]} {
+            error "$path holds [list [dict keys $found]], not the one cell $cell"
+        }
+        if {![dict exists $kit $cell]} {
+            error "$cell is not in $kit_path"
+        }
+        if {[dict get $found $cell] ne [dict get $kit $cell]} {
+            error "$cell has the ports [dict get $found $cell] in $path, not [dict get $kit $cell] as in the kit"
+        }
+        append text "\n" [string trimright $view] "\n"
     }
-    set count [gates::convert $netlist $output $library]
-    puts "gates: $count cells written to $output"
+
+    set channel [open $output.tmp w]
+    puts $channel "* [string repeat - 76]"
+    puts $channel "* [file tail $output] : cells of [dict get $module name] with drawn parasitics"
+    puts $channel "* [string repeat - 76]"
+    puts $channel "* Written by measure/gates.tcl from $netlist, joining the views"
+    puts $channel "* that signoff extract drew from the kit's Magic layouts into $folder"
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $output.tmp $output
+    return [llength [gates::cells $module]]
+}
+
+proc gates::kit_library {} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set"
+    }
+    return [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+}
+
+proc gates::main {arguments} {
+    set usage "usage: tclsh measure/gates.tcl NETLIST.v OUTPUT.spice ?LIBRARY.spice?\n\
+        \   or: tclsh measure/gates.tcl cells NETLIST.v\n\
+        \   or: tclsh measure/gates.tcl library NETLIST.v FOLDER OUTPUT.spice"
+    switch -- [lindex $arguments 0] {
+        cells {
+            if {[llength $arguments] != 2} {
+                error $usage
+            }
+            puts [join [gates::cells [gates::module [deck::read_text [lindex $arguments 1]]]] \n]
+        }
+        library {
+            if {[llength $arguments] != 4} {
+                error $usage
+            }
+            lassign $arguments - netlist folder output
+            set count [gates::join_library $netlist $folder $output [gates::kit_library]]
+            puts "gates: $count extracted cells written to $output"
+        }
+        default {
+            if {[llength $arguments] < 2 || [llength $arguments] > 3} {
+                error $usage
+            }
+            lassign $arguments netlist output library
+            if {$library eq ""} {
+                set library [gates::kit_library]
+            }
+            set count [gates::convert $netlist $output $library]
+            puts "gates: $count cells written to $output"
+        }
+    }
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

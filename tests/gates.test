@@ -137,4 +137,68 @@ test fail-no-output {a failed conversion leaves no output file} -body {
     file exists $output
 } -result 0
 
+# ============================================================================
+# Library of extracted cells
+# ============================================================================
+
+# A folder with one view for each cell of the library case, as signoff
+# extract writes them, with the texts of REPLACED in place of those cells' views
+proc extracted_views {name {replaced {}}} {
+    set folder [makeDirectory $name]
+    set text [read_case gates_library.spice]
+    foreach {cell ports} [library] {
+        set start [string first ".subckt $cell " $text]
+        if {$start < 0} {
+            error "no view of $cell in gates_library.spice"
+        }
+        set end [string first .ends $text $start]
+        set view "[string range $text $start [expr {$end + 4}]]\n"
+        if {[dict exists $replaced $cell]} {
+            set view [dict get $replaced $cell]
+        }
+        makeFile "* $cell, extracted by Magic\n$view" $cell.spice $folder
+    }
+    return $folder
+}
+
+proc join_case {folder} {
+    set output [file join [temporaryDirectory] joined.spice]
+    file delete $output
+    set netlist [makeFile [read_case gates_small.v] small.v]
+    gates::join_library $netlist $folder $output [file join $::here cases gates_library.spice]
+    return $output
+}
+
+test cells-used {each cell of the module once, sorted} -body {
+    gates::cells [gates::module [read_case gates_small.v]]
+} -result {sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__nand2_1}
+
+test join-known {the views of the used cells under a header, others left out} -body {
+    set text [viewFile [join_case [extracted_views views]]]
+    list [regexp -all -line {^\.subckt \S+} $text] [dict keys [gates::library $text]] \
+        [regexp -line {^\* Written by measure/gates.tcl from \S+small.v} $text]
+} -result {2 {sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__nand2_1} 1}
+
+test join-missing {a cell that the extraction did not write fails} -body {
+    set folder [extracted_views missing]
+    file delete [file join $folder sky130_fd_sc_hd__nand2_1.spice]
+    join_case $folder
+} -returnCodes error -match glob -result {no extracted view of sky130_fd_sc_hd__nand2_1*}
+
+test join-ports {a view whose ports differ from the kit's fails} -body {
+    join_case [extracted_views ports {sky130_fd_sc_hd__nand2_1
+".subckt sky130_fd_sc_hd__nand2_1 A B VGND VPB VPWR Y\n.ends\n"}]
+} -returnCodes error -match glob -result {sky130_fd_sc_hd__nand2_1 has the ports A B VGND VPB VPWR Y in *}
+
+test join-empty {a view without its subcircuit fails} -body {
+    join_case [extracted_views empty {sky130_fd_sc_hd__dfrtp_1 "* nothing\n"}]
+} -returnCodes error -match glob -result {*holds {}, not the one cell sky130_fd_sc_hd__dfrtp_1}
+
+test join-no-output {a failed join leaves no library} -body {
+    set folder [extracted_views failed]
+    file delete [file join $folder sky130_fd_sc_hd__dfrtp_1.spice]
+    catch {join_case $folder}
+    file exists [file join [temporaryDirectory] joined.spice]
+} -result 0
+
 cleanupTests

@@ -20,38 +20,28 @@ proc case_path {name} {
 # Known record: RANGE rises at 0.5 us, FHI closes at 0.85 us, the sense
 # gates swap at 0.95 us and FLO opens at 1.0508 us. OUT ramps from 0.40 V to
 # 1.33 V in 1 us, falls to 1.302 V in 0.5 us and reaches 1.300 V 2 us
-# later. READY rises at 4.0508 us, on the clock edge at 4.0505 us.
-set waves [range::read_waves [case_path range_wave.dat]]
+# later. READY rises at 4.0508 us, on the clock edge at 4.0505 us, and in
+# range_wave_late.dat one clock period later.
+set waves [range::waves [case_path range_wave.dat] $range::signals]
 
 # ============================================================================
 # Waveform file
 # ============================================================================
 
-test read-columns {names without v(), one value per row} -body {
+test read-columns {names without v(), time first, one value per row} -body {
     list [lrange [dict keys $waves] 0 3] [llength [dict get $waves out0]] \
         [llength [dict get $waves time]]
 } -result {{time clk range ready} 380 380}
 
-test read-garbled {a value that is no number} -body {
-    set text [string map {"4.00000000e-01 3.10000000e-01" "4.00000000e-01 3.1O000000e-01"} \
-        [string range [tcltest::viewFile [case_path range_wave.dat]] 0 4000]]
-    range::read_waves [makeFile $text garbled.dat]
-} -returnCodes error -match glob -result {*line 2: not a number: 3.1O000000e-01}
-
 test read-short-row {a row with a value missing} -body {
     set lines [split [tcltest::viewFile [case_path range_wave.dat]] \n]
     lset lines 5 [join [lrange [regexp -all -inline {\S+} [lindex $lines 5]] 0 end-1]]
-    range::read_waves [makeFile [join [lrange $lines 0 20] \n] short.dat]
-} -returnCodes error -match glob -result {*line 6 has 10 values, not 11}
+    range::waves [makeFile [join [lrange $lines 0 20] \n] short.dat] $range::signals
+} -returnCodes error -match glob -result {*short.dat: 10 columns, not 11, in *}
 
-test read-missing {a record that is not there} -body {
-    range::read_waves [case_path no_such_wave.dat]
-} -returnCodes error -match glob -result {cannot read *no_such_wave.dat}
-
-test read-no-header {a record without its names} -body {
-    set lines [split [tcltest::viewFile [case_path range_wave.dat]] \n]
-    range::read_waves [makeFile [join [lrange $lines 1 20] \n] headless.dat]
-} -returnCodes error -match glob -result {*no header line starting with time}
+test read-other-signals {a record of other signals than the deck's} -body {
+    range::waves [case_path range_wave.dat] [lreplace $range::signals end end out3]
+} -returnCodes error -match glob -result {*header is * not "(scale) v(clk) * v(out3)"}
 
 # ============================================================================
 # Crossings and values
@@ -185,6 +175,76 @@ test edges-unfinished {an edge that stops between 10% and 90% fails} -body {
     set values {0 0     1.0   1.0}
     range::edges $times $values 1.8 rise
 } -returnCodes error -match glob -result {an edge at 0.01* us does not cross from 10% to 90%}
+
+# ============================================================================
+# Settling count against the gate netlist
+# ============================================================================
+
+proc record {name} {
+    return [range::waves [case_path $name] $range::signals]
+}
+
+test count-right {the known record counts as the gate netlist does} -body {
+    range::check_count up_0 [range::change [record range_wave.dat] out0 up 1.300 1.8] {up 30 down 31}
+} -result {}
+
+test count-late {READY one clock period late fails} -body {
+    range::check_count up_0 [range::change [record range_wave_late.dat] out0 up 1.300 1.8] {up 30 down 31}
+} -returnCodes error -result {READY rose 31 clock cycles after the opening in up_0, where the gate netlist counts 30 in Icarus}
+
+test count-direction {each case takes the count of its own direction} -body {
+    range::check_count up_0 [range::change [record range_wave.dat] out0 up 1.300 1.8] {up 31 down 30}
+} -returnCodes error -match glob -result {READY rose 30 *counts 31 in Icarus}
+
+test gate-counts-known {counts of both directions from the Icarus output} -body {
+    list [range::gate_counts [tcltest::viewFile [case_path range_count.log]]] \
+        [range::gate_counts [string map {down=30 down=31} [tcltest::viewFile [case_path range_count.log]]]]
+} -result {{up 30 down 30} {up 30 down 31}}
+
+test gate-counts-garbled {a summary line that does not read as numbers} -body {
+    range::gate_counts [tcltest::viewFile [case_path range_count_garbled.log]]
+} -returnCodes error -match glob -result {garbled summary line from range_count_tb: *}
+
+test gate-counts-missing {an Icarus run that printed no summary} -body {
+    range::gate_counts [join [lrange [split [tcltest::viewFile [case_path range_count.log]] \n] 0 1] \n]
+} -returnCodes error -result {range_count_tb printed no summary line}
+
+test gate-counts-zero {a count of no edge fails} -body {
+    range::gate_counts "SUMMARY range_count_tb up=0 down=30"
+} -returnCodes error -match glob -result {*counted no clock edge*(up)}
+
+# ============================================================================
+# Stimulus of the deck
+# ============================================================================
+
+proc deck_text {} {
+    return [tcltest::viewFile [case_path range_stimulus.sp]]
+}
+
+test spice-numbers {scale suffixes, case and plain numbers} -body {
+    lmap text {0.301u 100n 1MEG 2.5 4.2e-6 50N} {format %.6g [range::spice_number $text]}
+} -result {3.01e-07 1e-07 1e+06 2.5 4.2e-06 5e-08}
+
+test spice-number-garbled {a value that is no SPICE number} -body {
+    range::spice_number 4.2uu
+} -returnCodes error -result {not a SPICE number: 4.2uu}
+
+test stimulus-deck {edges of the deck's sources at the middle of their ramps} -body {
+    dict map {key value} [range::stimulus [deck_text]] {format %.6g [expr {$value * 1e9}]}
+} -result {clock_delay 50.5 period 100 reset_release 200.5 range_rise 300.5 range_fall 4200.5 stop 8100}
+
+test stimulus-swapped {RANGE falling first fails} -body {
+    range::stimulus [string map {"pwl(0 0  0.3u 0  0.301u {vdd}  4.2u {vdd}  4.201u 0)"
+        "pwl(0 {vdd}  0.3u {vdd}  0.301u 0  4.2u 0  4.201u {vdd})"} [deck_text]]
+} -returnCodes error -match glob -result {RANGE must rise once and then fall once: *fall* *rise*}
+
+test stimulus-missing {a deck without its RANGE source fails} -body {
+    range::stimulus [regsub -line {^vrange .*$} [deck_text] {}]
+} -returnCodes error -result {the deck holds 0 pwl sources named vrange, not one}
+
+test stimulus-level {a logic source at another level fails} -body {
+    range::stimulus [string map {"200n 0  201n {vdd}" "200n 0  201n 1.2"} [deck_text]]
+} -returnCodes error -result {a logic source holds 1.2, neither 0 nor {vdd}}
 
 # ============================================================================
 # Worst case and final values

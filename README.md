@@ -148,7 +148,7 @@ signoff after each deck.
 | switch | force_1v4_ohm, force_max_ohm, sense_max_ohm | fb_net alone, OTA_OUT swept from 0.3 V to 1.4 V, 2 µA and 20 µA through the high and low range |
 | dac | min_step_lsb and block figures | trim DAC alone, every code |
 | model (command) | bw_high_err_pct, bw_low_err_pct and the fitted parameters | OTA and fb_net block runs on the extracted leaves with the channel's wiring on the trim nodes, parameters fitted, the Verilog-A model and the extracted channel in AC at the same corner |
-| range (command) | settle_error_pct, ready_delay_us, settle_us and figures per case | synthesised range_ctrl in the kit's transistor-level cells driving three extracted channels at 0, 10% and 100% of high-range full scale, both directions, OUT at the edge where READY rises against its DC value |
+| range (command) | settle_error_pct, ready_delay_us, settle_us and figures per case | synthesised range_ctrl on the kit's cells extracted from their layouts, driving three extracted channels at 0, 10% and 100% of high-range full scale, both directions, OUT at the edge where READY rises against its DC value, the settling count of each case against the gate netlist's in Icarus |
 | logic (command) | failures, reset_unknowns | Icarus runs of the self-checking and reset testbenches on the RTL and on the gate netlist |
 | flow (command) | violations, slack_slow_ns, slack_fast_ns | stock OpenROAD flow on sky130hd, each Liberty corner timed in a session of its own with a 5% derate |
 | track | track_high_ns, track_low_ns | 2 pF sampling capacitor reset to VSS, then joined to OUT at full scale through a transmission gate, time to within 0.5 LSB of 10 bits |
