@@ -319,15 +319,54 @@ that pole in the model the errors are 0.95% and 0.83% at tt, and at most
 7.3 Flip-flops miscounting in the range run
 -------------------------------------------
 
-In the range run the kit's transistor-level flip-flops, which carry no
-parasitics, skipped or repeated a value of the settling count at the
-default reltol of 1e-3, with Gear as with the trapezoidal rule. At 1e-4 they
-counted as the gate netlist does at tt and the ss corners, but at
-ff_hot_rchigh READY still rose 70 cycles after the opening. The logic alone
-at 1e-5 counts right at ff_hot_rchigh, so the range deck runs at 1e-5 at
-every corner. A kit clkbuf_4 between the clock source and the flip-flops
-did not cure it and raised the error at READY at tt from 0.022% to 0.079%,
-so the clock source drives the flip-flops directly.
+The kit's cell netlists carry no junction areas and no wire loads, so the
+inner nodes of its flip-flops hold only gate capacitance. In the range run
+they skipped or repeated a value of the settling count at the default
+reltol of 1e-3, and the deck ran at 1e-5 at every corner, 843 CPU-seconds at
+tt (``signoff sim signoff/tia.toml range --corner tt``).
+
+range_ctrl is now written on the cells that ``signoff extract`` draws from
+the kit's Magic views with their junctions and wiring (``make logic``), and
+the bench compares the count of every case with that of the gate netlist in
+Icarus under the deck's own stimulus. On the extracted cells the count still
+slipped at 1e-3 with the former step limit of 20 ns, and with one of 10 ns.
+With steps of at most 5 ns and device bypass it holds at every corner at
+1e-3 and slips at 1e-2, so the deck runs one decade tighter, at 1e-4. Gear
+in place of the trapezoidal rule slips at 1e-2 as well, at ff_hot_rchigh.
+
+The table gives, with 5 ns steps and bypass, whether the count held, the
+CPU time and settle_error_pct at each tolerance. Each entry is ngspice on
+the deck of ``signoff sim signoff/tia.toml range --corner CORNER`` with its
+reltol changed, and the 1e-4 column is that command itself, the whole bench.
+
+============= ==================== ==================== ==================== ====================
+Corner        1e-2                 1e-3                 1e-4                 1e-5
+============= ==================== ==================== ==================== ====================
+tt            slips, 69 s          held, 103 s, 0.085%  held, 184 s, 0.023%  held, 352 s, 0.023%
+ss_cold_rclow slips, 81 s          held, 96 s, 0.025%   held, 148 s, 0.002%  held, 348 s, 0.004%
+ss_hot_rchigh held, 80 s, 0.116%   held, 85 s, 0.022%   held, 148 s, 0.004%  held, 327 s, 0.004%
+ss_hot_rclow  held, 80 s, 0.146%   held, 89 s, 0.068%   held, 168 s, 0.005%  held, 342 s, 0.006%
+ff_hot_rchigh slips, 75 s          held, 86 s, 0.126%   held, 180 s, 0.091%  held, 327 s, 0.085%
+============= ==================== ==================== ==================== ====================
+
+The bench therefore takes 148 to 184 CPU-seconds a corner, above the budget
+of 150 s at tt, ss_hot_rclow and ff_hot_rchigh. The transient at 1e-4 takes
+about 7,400 timepoints, most of them at the clock edges, and the three
+channels are solved with the logic at each of them. Three decks of one
+channel each with its own range_ctrl cost more (580 and 603 CPU-seconds for
+the first two at tt, 18,450 timepoints each), so the three channels stay in
+one deck.
+
+Against the kit's cells at 1e-5, the enable edges are 1% to 2% slower and
+READY rises 0.3 ns later, because the drivers now carry their drain
+junctions and wiring. settle_error_pct at ff_hot_rchigh falls from 0.110%
+to 0.091%. There OUT of the full-scale channel lies within 0.04 mV of its
+final value just before the sampling edge, and the error is the kick of the
+logic's switching current through that channel's ground tap at the edge
+itself, 0.63 mV on the extracted cells against 0.79 mV on the kit's. The
+clock source drives the flip-flops directly, because a kit clkbuf_4 in
+between raised the error at READY at tt from 0.022% to 0.079% on the kit's
+cells.
 
 7.4 READY sampled the asynchronous RANGE pin
 --------------------------------------------
