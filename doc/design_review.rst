@@ -394,3 +394,149 @@ now covers each.
        all four legs.
      - ota bench, flow bench and tests/flow.test, model bench, datasheet,
        DRC and LVS of fb_net
+
+6. Review of the column plan and of the drawn channel
+=====================================================
+
+The plan of the column was reviewed before any column circuit was drawn,
+and the drawn channel was then rebuilt from a clean clone, read as built
+and run through benches beyond the project's own. The column findings
+(R31 to R34, R39, R40, R42 and R43) are repairs of the plan, which now
+holds their fixes, and they stay open here until the column is built and
+drawn. The drawn channel's findings on cost and benches (R35 to R38, R41)
+are closed below. R44 to R47 are repairs to make when the channel is
+drawn again for the column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R31
+     - With N = 4, enabling channel 4 steps channel 3's ground tap, and its
+       detector, returned to that tap while VREF is referred to the
+       reference ground, puts 1.2 to 1.7 mV on its high-range OUT.
+     - blocks the column kick row
+     - The VREF filter's capacitor returns to the channel's own VSS tap,
+       the steered current ramps, and the rails are 0.25 Ohm per pitch.
+     - open until the column is built: column transient bench
+   * - R32
+     - A 50 ns VREF filter leaves 2.2 mV on a high-range neighbour when a
+       disabled channel's tail rises on enable.
+     - blocks the column kick row
+     - A filter time constant of at least 0.5 us.
+     - open until the column is built: column transient and noise benches
+   * - R33
+     - A 50 um2 tap unit gives a worst copy error near 3% over 4 taps and
+       30 samples at ss_cold_rclow.
+     - blocks the column copy row
+     - The head diode and each tap unit at least 180 um2.
+     - open until the column is built: column bias bench, 30 samples
+   * - R34
+     - The column transients as first listed cost about 320 CPU-minutes.
+     - blocks the CI aim
+     - Short transients of their own per event, operating points for the
+       bias rows, the column of 16 as a make target, one event timed first.
+     - open until the column is built: CI time
+   * - R35
+     - CI took 29 min 42 s and 176 CPU-minutes before any column bench,
+       about 90 minutes on 2 cores. The range bench cost about 750 s per
+       corner and the trim bench simulated all 32 codes.
+     - serious (budget)
+     - The range cells carry their drawn parasitics and the deck the
+       loosest tolerance at which the count holds, the trim search
+       simulates only the codes it needs, and every bench is timed.
+     - CPU time of each bench and of the whole CI run, recorded with the
+       change (design notes 4.5 and 7.3)
+   * - R36
+     - The start-up row read 0 us at every corner, because OUT settles
+       inside the 10 us supply ramp and the figure was clamped at its end.
+     - moderate
+     - A 1 us ramp beside the 10 us one, each timed from its own end, the
+       row the worse of the two.
+     - row startup at every corner (startup bench), tests of the figure
+       in tests/figures.test
+   * - R37
+     - The datasheet gave the transimpedance at tt only, while the high
+       range is near 164 kOhm at ss_cold_rclow, and called code 16 the
+       power-on default of a channel with no trim register.
+     - minor
+     - Both transimpedances and the full-scale input currents at each
+       corner, from the dc bench, and code 16 named as the mid-scale code
+       to apply before trimming.
+     - datasheet section 3 (generated table), tests/datasheet.test
+   * - R38
+     - benches/range.tcl kept its own waveform reader and benches/trim.tcl
+       its own file and environment helpers beside the shared ones.
+     - minor
+     - Both use the shared reader and helpers of measure/.
+     - tests/figures.test and tests/deck.test of the shared code
+   * - R39
+     - In the drawn column with a missing strap, the channels' metal1
+       bands joined by abutment carry the current, and LVS still matches.
+     - serious (drawn column)
+     - Bands stop short of the side edges, rails simulated as the kit's
+       metal resistor, a missing VSS strap as the planted layout fault.
+     - open until the column is drawn: its LVS and that fault
+   * - R40
+     - The coupling row admits 0.2 fF from a neighbour's enable to IN,
+       which puts 0.62 mV on a high-range OUT.
+     - serious (drawn column)
+     - A row on the sum of capacitance to IN times swing over every net of
+       another channel, at most 0.15 fF V.
+     - open until the column is drawn: its coupling row
+   * - R41
+     - Even a free range bench left about 113 CPU-minutes, and chained
+       column events would make one run near an hour.
+     - serious (budget)
+     - Every bench timed before cutting, the flip-flops' tolerance one
+       step tighter than the loosest that holds, column events as short
+       runs of their own.
+     - CPU time of each bench (closing figures of the change); the column
+       part stays open until the column is built
+   * - R42
+     - A 1 us linear ramp of the steered current pushes the wake with
+       full-scale current held to 4.5 to 5.2 us against 5 us.
+     - serious (wake row)
+     - A ramp of about 0.5 us.
+     - open until the column is built: wake row at every corner
+   * - R43
+     - A column of 16 with 14 um rails misses the kick row at hot, high
+       passives.
+     - serious (column of 16)
+     - Rails sized for N = 16 at the worst corner, simulated as the kit's
+       metal resistor, and the column of 16 run at tt and ss_hot_rchigh.
+     - open until the column is built: the N = 16 make target
+   * - R44
+     - The metal2 and single via between the OTA's input joint and each
+       range's resistor end carry the feedback current, about -0.045% on
+       the ratio.
+     - minor
+     - The OTA's input taken to the low range's resistor end on its own
+       track, or several cuts and wide metal on both taps.
+     - open until the channel is drawn again: dc run with wire
+       resistance (make rc-dc)
+   * - R45
+     - The resistor order matches the first moment but not the second, so
+       a bow in sheet resistance reaches the ratio.
+     - minor
+     - The low range at units 2, 6, 9 and 13, two dummy strips at each
+       end.
+     - open until the channel is drawn again: ratio rows
+   * - R46
+     - The DAC's row-end dummies do not give the end fingers the inner
+       fingers' well surroundings, as the layout script says they do.
+     - minor
+     - The well edge moved out by 2 um or more, or the comment corrected.
+     - open until the channel is drawn again: DRC and LVS of trim_dac
+   * - R47
+     - The input pair's dummies are off the finger pitch, with no dummy
+       poly in the centre gap, and the ring is an n+ tie on TAIL.
+     - minor
+     - Dummies at the finger pitch, dummy poly in the centre gap, a p+
+       ring on VSS around the well.
+     - open until the channel is drawn again: DRC and LVS of tia_ota
