@@ -226,6 +226,10 @@ the sign-off run on the extracted channel.
 
 .. include:: results_dc.rst
 
+The high-range full-scale current spans 4.22 µA (ff_hot_rchigh) to
+6.08 µA (ss_cold_rclow), 16% below and 22% above the 5 µA at tt, and the
+low range moves with it, because the ratio holds at 10.
+
 4. Results
 ==========
 
@@ -286,9 +290,12 @@ The trim DAC steers its 5-bit current between the two first-stage load
 nodes. One step moves the input by 0.33 mV at tt, and the range is about
 ±5.3 mV. The channel holds no trim register, so the code is whatever the
 TRIM pins carry. Code 16 is the mid-scale code to apply before trimming,
-and because the steering has no zero code it adds half a step. The trim bench finds the best code of each sample at
-27 C in the high range at zero input, and then reads the offset at that code
-at -40 C and 85 C. It also prints the mean step between neighbouring codes,
+and because the steering has no zero code it adds half a step. The trim
+bench finds the best code of each sample at 27 C in the high range at zero
+input by a successive-approximation search over the five bits, with both
+neighbours of the code found and the end codes also simulated. Because the
+DAC is monotonic, the best of these is the best of all 32 codes. It then
+reads the offset at that code at -40 C and 85 C. It also prints the mean step between neighbouring codes,
 0.331 to 0.336 mV over the corners against the 0.22 to 0.5 mV of the
 trim_step row, and the margin by which the end codes bracket zero offset,
 at least 3.86 mV in each of the 30 samples against the 1 mV of the
@@ -446,8 +453,8 @@ sample rate must allow for it.
 
 The range bench (benches/range.tcl) drives three extracted channels, at 0,
 10% and 100% of high-range full scale (0, 0.5 and 5 µA), from one
-range_ctrl built from the Yosys netlist in the kit's transistor-level
-sky130hd cells. The cells drive FHI, FLO, SHI and SLO directly, and are
+range_ctrl built from the Yosys netlist on the kit's sky130hd cells,
+extracted from their layouts with junctions and wiring. The cells drive FHI, FLO, SHI and SLO directly, and are
 powered from the bench supply and the local VSS of the full-scale channel.
 CLK (10 MHz), RST_N and RANGE come from sources with 1 ns edges through
 1 kΩ. Reset is released at 0.2 µs, RANGE rises at 0.3 µs, during the count
@@ -673,5 +680,8 @@ in the sign-off run. The items below stay open or were not run.
   its devices are silent in transient, so the noise of the clocked range
   change is not simulated.
 * The range run has three channels on one range_ctrl, which loads each
-  enable with about 70 fF. It runs at reltol 1e-5, at which the kit's
-  flip-flops count correctly at every corner (design notes, 7.3).
+  enable with about 70 fF. range_ctrl runs on the kit's cells extracted
+  with their junctions and wiring, at reltol 1e-4, one decade tighter than
+  the loosest tolerance at which the count holds at every corner, and each
+  case's count is checked against the gate netlist's in Icarus (design
+  notes, 7.3).

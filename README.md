@@ -111,7 +111,8 @@ that draw the datasheet's tables and plots.
 range_ctrl is synthesisable SystemVerilog in `rtl/`, with its Icarus
 testbenches. `rtl/synth.tcl` maps it on sky130hd cells with Yosys, and
 `measure/gates.tcl` writes that netlist as a SPICE subcircuit of the kit's
-transistor-level cells for the range bench. `flow/` holds the configuration,
+cells, extracted from their layouts by `signoff extract` with their
+junctions and wiring, for the range bench. `flow/` holds the configuration,
 constraints and script of the stock OpenROAD flow. The Verilog-A model is
 `model/tia_channel.va`, compiled by OpenVAF. The datasheet, design review
 and design notes are in `doc/`.
