@@ -110,16 +110,9 @@ proc trim::best_code {offsets} {
 # +1 when the offset rises with the code, -1 when it falls
 proc trim::direction {offsets} {
     variable codes
-    set last [expr {$codes - 1}]
-    foreach code [list 0 $last] {
-        if {![dict exists $offsets $code]} {
-            error "no offset for code $code"
-        }
-    }
-    set first [picovolts [dict get $offsets 0]]
-    set final [picovolts [dict get $offsets $last]]
+    lassign [lmap offset [end_offsets $offsets] {picovolts $offset}] first final
     if {$first == $final} {
-        error "codes 0 and $last give the same offset, so the DAC has no direction"
+        error "codes 0 and [expr {$codes - 1}] give the same offset, so the DAC has no direction"
     }
     return [expr {$final > $first ? 1 : -1}]
 }
@@ -195,22 +188,28 @@ proc trim::worst {values} {
 # points. A DAC wired in reverse gives a negative step.
 proc trim::mean_step {offsets} {
     variable codes
-    set last [expr {$codes - 1}]
-    foreach code [list 0 $last] {
+    lassign [end_offsets $offsets] first last
+    return [expr {($last - $first) / double($codes - 1)}]
+}
+
+# Offsets of codes 0 and 31
+proc trim::end_offsets {offsets} {
+    variable codes
+    set ends {}
+    foreach code [list 0 [expr {$codes - 1}]] {
         if {![dict exists $offsets $code]} {
             error "no offset for code $code"
         }
+        lappend ends [dict get $offsets $code]
     }
-    return [expr {([dict get $offsets $last] - [dict get $offsets 0]) / double($last)}]
+    return $ends
 }
 
 # Margin by which the end codes bracket zero offset, in the direction of the
 # DAC's step: negative when the trim range cannot reach the raw offset
 proc trim::range_margin {offsets} {
-    variable codes
     set step [mean_step $offsets]
-    set first [dict get $offsets 0]
-    set last [dict get $offsets [expr {$codes - 1}]]
+    lassign [end_offsets $offsets] first last
     if {$step < 0} {
         lassign [list [expr {-$first}] [expr {-$last}]] first last
     }
