@@ -242,8 +242,11 @@ proc range::first_after {times after} {
 }
 
 # Slowest 10% to 90% edge of the enables in ns, and the largest excursion
-# of an enable from its rail outside its own edges in V
-proc range::enable_edge {waves vdd} {
+# of an enable from its rail outside its own edges in V, from FROM on. The
+# record before reset is released is left out of the excursion, because the
+# operating point can leave the flip-flops between states for the first
+# nanosecond.
+proc range::enable_edge {waves vdd {from 0}} {
     set times [range::column $waves time]
     set slowest 0.0
     set glitch 0.0
@@ -272,7 +275,7 @@ proc range::enable_edge {waves vdd} {
                     break
                 }
             }
-            if {!$inside} {
+            if {!$inside && $time >= $from} {
                 set glitch [expr {max($glitch, min(abs($value), abs($vdd - $value)))}]
             }
         }
@@ -443,7 +446,7 @@ proc range::finals {figures} {
 
 # Lines of figures for every case of the waveforms, the worst last. The
 # settling count of each case must equal the gate netlist's in COUNTS.
-proc range::report {waves finals vdd counts} {
+proc range::report {waves finals vdd counts {from 0}} {
     variable levels
     set lines {}
     foreach measure {error_pct settle_us ready_us} {
@@ -475,7 +478,7 @@ proc range::report {waves finals vdd counts} {
     lappend lines [format "settle_us = %.6g" $value]
     set negated [dict map {name value} $margin {expr {-$value}}]
     lappend lines [format "settle_margin_us = %.6g" [expr {-[lindex [range::worst $negated] 1]}]]
-    lassign [range::enable_edge $waves $vdd] edge glitch
+    lassign [range::enable_edge $waves $vdd $from] edge glitch
     lappend lines [format "enable_edge_ns = %.4g" $edge]
     lappend lines [format "enable_glitch_v = %.4g" $glitch]
     return $lines
@@ -537,7 +540,7 @@ proc range::main {root} {
     set waves [range::waves [file join $directory range_wave.dat] $signals \
         [file join $directory range.sp]]
 
-    puts [join [range::report $waves $finals $vdd $counts] \n]
+    puts [join [range::report $waves $finals $vdd $counts [dict get $stimulus reset_release]] \n]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

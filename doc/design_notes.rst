@@ -462,6 +462,14 @@ under the capacitors. The range bench now reports such a dip or runt as
 enable_glitch_v instead of taking it for an edge, and a dip of 0.18 V on a
 1.8 V enable is far from the drivers' thresholds.
 
+On the extracted cells at the crossing of ff, -40 C, 1.98 V and low
+passives, the operating point left all four enables near 1.17 V, and they
+reached their reset levels within the first nanosecond, while reset was
+still asserted. enable_glitch_v read 0.99 V there. The figure now leaves out
+the record before reset is released, and reads 0.189 V at that crossing
+(``tclsh measure/crossings.tcl range``, figure recomputed from its
+waveform).
+
 8.6 Sense taps with wire resistance
 -----------------------------------
 

@@ -163,6 +163,13 @@ test edges-glitch-low {a bump on a low enable counts as well} -body {
     format %.2f [lindex [range::enable_edge $waves 1.8] 1]
 } -result 0.20
 
+test edges-glitch-before-reset {an excursion before reset is released is left out} -body {
+    lassign [glitch_wave] times values
+    set waves [dict create time $times fhi $values flo $values shi $values slo $values]
+    list [format %.2f [lindex [range::enable_edge $waves 1.8 50e-9] 1]] \
+        [format %.2f [lindex [range::enable_edge $waves 1.8 30e-9] 1]]
+} -result {0.20 0.30}
+
 test edges-runt {a pulse that turns back before 90% is no edge} -body {
     set times  {0 10e-9 20e-9 30e-9 40e-9 50e-9}
     set values {0 0     1.0   1.0   0     1.8}
