@@ -278,10 +278,15 @@ cases worse than the five corners are the OTA gain with OUT at 1.40 V
 there, with OUT at 1.47 V on a 1.62 V supply) and the supply rejection at
 ss, -40 C, high passives (-31.4 dB). At the crossings the worst bandwidth
 error of the model is 2.11% (low range, ff, 85 C, 1.62 V, low passives),
-the worst OUT error when READY rises is 0.064% of full scale (ff, -40 C,
-1.98 V, low passives), and OUT is within 1% of full scale at most 0.55 µs
+the worst OUT error when READY rises is 0.070% of full scale (ff, -40 C,
+1.98 V, low passives), and OUT is within 1% of full scale at most 0.545 µs
 after the opening (ss, -40 C, 1.62 V, high passives), against the 3 µs
-count.
+count. These range figures and the start-up after the 1 µs supply ramp
+come from a later run of the range, start-up and trim benches at the same
+crossings (``tclsh measure/crossings.tcl startup trim range``). Start-up
+takes 1.35 µs at ss, -40 C, 1.62 V, high passives, which is longer than at
+any of the five corners (1.19 µs at ss_cold_rclow) and within the 10 µs
+row.
 
 5. Offset and trim
 ==================
