@@ -186,6 +186,49 @@ the input left open every op fell back to a transient one, which ngspice
 reports only there, and the bench still printed figures. It now reads both
 files for fatal lines, and a test case with that fault fails.
 
+4.6 CPU time of the benches
+---------------------------
+
+Each bench was timed once over its corners and samples with ``signoff sim
+signoff/tia.toml BENCH`` (user and system time of the command, two to five
+runs at a time on 8 cores), after the changes of 4.4, 4.5 and 7.3. The
+whole of CI from a clean clone then took 44.2 CPU-minutes and 8 min 22 s on
+8 cores, against 74.7 CPU-minutes for the tia configuration alone before
+the changes on the same machine (``signoff run signoff/tia.toml``).
+
+========== ====== ========
+Bench      Runs   CPU (s)
+========== ====== ========
+range      5      978
+dc         35     209
+model      5      204
+step       5      155
+loop       5      137
+trim       35     126
+ac         5      95
+flow       1      73
+startup    5      59
+mim        1      52
+dac        35     25
+supply     1      25
+psrr       5      16
+logic      1      16
+bias       5      12
+ota        5      12
+noise      5      9
+switch     5      4
+coupling   1      4
+========== ====== ========
+
+The range bench is the only one above a tenth of the total. Its cost is the
+7,400 timepoints of its transient at reltol 1e-4, most of them at the
+clock edges (7.3). The per-run netlist setup is small, because signoff's
+ngspice start-up selects the hsa compatibility mode, with which the
+expansion of the extracted devices grows linearly with their number.
+Without that mode it grows with the square (2.2 s for one channel and 21 s
+for four, on decks of one to four channels built from the dc run's
+netlist and run outside signoff).
+
 5. OTA for supply rejection
 ===========================
 
