@@ -192,7 +192,7 @@ files for fatal lines, and a test case with that fault fails.
 Each bench was timed once over its corners and samples with ``signoff sim
 signoff/tia.toml BENCH`` (user and system time of the command, two to five
 runs at a time on 8 cores), after the changes of 4.4, 4.5 and 7.3. The
-whole of CI from a clean clone then took 44.2 CPU-minutes and 8 min 22 s on
+whole of CI from a clean clone then took 44.3 CPU-minutes and 8 min 17 s on
 8 cores, against 74.7 CPU-minutes for the tia configuration alone before
 the changes on the same machine (``signoff run signoff/tia.toml``).
 
