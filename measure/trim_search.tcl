@@ -491,7 +491,7 @@ proc trim::parse_code {text name} {
 # Checks that the deck followed the search: each decision as the printed
 # offsets give it and made after its point, the neighbours present, no other
 # code solved, and the deck's best code the best of those solved. Returns the
-# room-temperature offsets and the best code.
+# best code.
 proc trim::check_search {room lines trials text} {
     lassign [search $room] expected found
     if {[llength $trials] != [llength $expected]} {
