@@ -274,9 +274,10 @@ proc datasheet::corner_table {directory bench log columns} {
         set first "     -"
     }
     set first_values [dict get $values [lindex $columns 0]]
+    set samples [datasheet::samples $first_values]
     set runs {}
     foreach run [dict keys $first_values] {
-        if {![dict exists [datasheet::samples $first_values] $run]} {
+        if {![dict exists $samples $run]} {
             lappend runs $run
         }
     }
